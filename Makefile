@@ -31,11 +31,16 @@ sim: netlists logic
 tests: netlists logic
 	tclsh tests/run_all.tcl
 
-# Run the whole sign-off, with the pending list first
+# Run the whole sign-off on every configuration, with the pending list first
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/ascfbosc.toml
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 test: tests signoff
 

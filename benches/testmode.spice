@@ -46,6 +46,9 @@ adac [c0 c1 c2 c3 c4 c5 c6 c7 done_d] [b0 b1 b2 b3 b4 b5 b6 b7 done] dac_out
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* stop once done is high; every count bit switches on the same edge
+stop when v(done) > 1.5
 tran 10p 1.05u 0 10p
 wrdata testmode.txt v(xin) i(v.xres.vmot) v(start) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
 .endc

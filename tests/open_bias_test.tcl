@@ -34,6 +34,31 @@ if {[catch {exec make -C $copy netlists logic 2>@1} message]} {
     exit 1
 }
 
+# Shorten the runs in the copy. A dead core has rung down well before 400 ns,
+# and only a decaying envelope prints 'did not grow'.
+proc shorten {path pattern replacement} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regsub -all -- $pattern $text $replacement text] == 0} {
+        error "[file tail $path] has no line matching $pattern"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+if {[catch {
+    foreach deck {steady pushing testmode} {
+        shorten [file join $copy benches $deck.spice] {(?n)^tran 10p \S+ 0 10p$} {tran 10p 400n 0 10p}
+    }
+    shorten [file join $copy benches testmode.spice] {(?n)^(vstart start_source 0 pwl\(0 0 )\S+ 0 \S+} {\1300n 0 300.1n}
+} message]} {
+    puts "FAIL  the runs cannot be shortened: $message"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+puts "runs shortened to 400 ns, testmode's window at 300 ns"
+
 # Run the three benches side by side, one thread each
 set benches {steady swing_mv pushing ppm_per_v testmode count_error}
 foreach {bench figure} $benches {
@@ -51,7 +76,8 @@ foreach {bench figure} $benches {
         close $file
     }
     result [expr {![regexp "\\m$figure=" $output]}] "$bench prints no $figure"
-    result [regexp {no steady oscillation} $logText] "$bench ran and reported no steady oscillation"
+    result [regexp {no steady oscillation[^\n]*: the envelope did not grow} $logText] \
+        "$bench ran and reported an envelope that did not grow"
 }
 
 file delete -force $copy
