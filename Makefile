@@ -8,7 +8,10 @@ export PDK_ROOT PDK
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists sim tests signoff test clean
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: all netlists layout layout-png sim tests signoff test clean
 
 all: netlists logic
 
@@ -23,6 +26,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $* has no .subckt line"; exit 1; }
 
+# Draw the core in Magic; the script writes its cells and GDS in build/layout
+layout: build/layout/pierce_core.gds
+
+build/layout/pierce_core.gds: layout/pierce_core.tcl
+	@mkdir -p build/layout
+	@echo "layout pierce_core"
+	@cd build/layout && rm -f *.mag pierce_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pierce_core.tcl </dev/null >pierce_core.log 2>&1 || { cat pierce_core.log; exit 1; }
+	@test -s $@ || { cat build/layout/pierce_core.log; echo "layout: magic wrote no $@"; exit 1; }
+
+# Render the committed picture of the layout
+layout-png: build/layout/pierce_core.gds
+	$(PYTHON_EXE) layout/snapshot.py $< doc/pierce_core_layout.png
+
 # Run the start-up bench at the typical corner
 sim: netlists logic
 	signoff sim signoff/ascfbosc.toml startup --corner tt
@@ -31,11 +47,13 @@ sim: netlists logic
 tests: netlists logic
 	tclsh tests/run_all.tcl
 
-# Run the whole sign-off, with the pending list first
-signoff: netlists logic
+# Run the whole sign-off of every configuration, with the pending list first
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists logic layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/ascfbosc.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: tests signoff
 

@@ -31,16 +31,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {gm 7.7 mS at 750 uA, L 0.25 for ro1 near 6.5 kOhm} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 150 0 0 {name=Rg
-W=2
-L=0.35
-model=res_high_po
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 150 0 0 {name=Rg
+L=3.3
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -200 120 0 1 {name=l12 sig_type=std_logic lab=g}
 C {lab_pin.sym} -200 180 0 1 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -220 150 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {about 250 Ohm with Cgs, damps the bond-wire mode near 12 GHz} -160 100 0 0 0.2 0.2 {}
+T {about 250 Ohm with Cgs, damps the bond-wire mode near 12 GHz; 5.73 um wide, as the kit's narrower drawn widths cannot reach 255 Ohm} -160 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M2
 W=240
 L=1

@@ -55,3 +55,21 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 **Counter read all zeros in d_cosim.** The wrapper assumed that d_cosim maps port lists least significant bit first. It maps them most significant bit first, and the wrapper and decks now follow that order.
 
 **Stray files from a control block.** In an ngspice control block `>` redirects output, so a comparison wrote files named after its operand. Control blocks compare with `gt`.
+
+## Layout
+
+**Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
+
+**M1 contacted at one end only.** Below a length of 0.26 um the kit's transistor generator contacts alternate fingers at alternate ends. The script raises the generator's min_allc limit for M1, so that every finger has a contact at both ends, and both of the sign-off's DRC decks pass.
+
+**Dummies counted as devices.** A dummy finger with its source and drain on one net and its gate on another is kept by LVS. Every dummy in the M2 row now has its gate, source and drain on one net: vdd at the row ends and beside M3, ib on M3's drain side.
+
+**Supplies shorted through the small transistors.** Via pads grown sideways for their metal enclosure touched across the 0.44 um strip pitch of the L 0.15 um devices, which shorted xin, ib, vdd and vss together. Vias on source and drain strips are now 0.26 um wide and grow along the strip.
+
+**Outer M2 drains left open.** The first xout bus of the M2 row started at the xout riser and missed the three outer drains of the left half. It now starts at the first drain.
+
+**g shorted to enb at other sizes.** A trial of the script with other core sizes moved the g line, which followed Rg's lower end, onto the via that brings enb to Minvn. The g line now runs at a fixed height just above the substrate ring.
+
+**Metal and MIM spacing.** The xout track is wider than 3 um and needs 0.4 um to other metal4, and the two Cdec units were drawn with their MIM layers 0.8 um apart against 0.84 um. The track and the Cdec units were moved apart.
+
+**Extraction costs about 10% of the loop gain.** On the core alone at tt, `signoff sim signoff/pierce_core.toml loopgain --corner tt` reads 3.65 on the extracted layout against 4.02 on the schematic. Removing the extracted capacitors one pair at a time shows where it goes: g1 to xout (1.6 fF, 3%), g1 to vss (6 fF, 3%), ib to xout (22 fF, 2%) and about 140 fF from xout and xin to the supplies (3%). Most of it lies between gate poly and the source and drain contacts inside M1 and M2, so no wiring change removes it, and narrowing M1's buses won 0.4%. The core alone keeps a margin of 21% at every corner. In the whole IP, the loopgain bench of signoff/ascfbosc.toml with pierce_core's layout key added reads 3.21 at ss_cold and 2.87 in its worst of 30 mismatch samples (5 samples under 3), so the core's sizes need about 6% more loop gain before that key is added. A larger Cdec would also shrink the ib to xout term, which M2 turns into a loss at xout.
