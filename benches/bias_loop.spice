@@ -4,11 +4,12 @@ vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 50
 
-* bias with the core and two mirror diodes as loads
-xbias en arm ib_core ib_det ib_cmp vdd 0 bias_cgm
+* bias with the core and three mirror diodes as loads
+xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm
 xcore xin xin xout ib_core en vdd 0 pierce_core
 xdet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * AC voltage on the mirror gate through a coupling capacitor that is open at DC.
 * The loop cannot be cut inside the cell, so its gain follows from Blackman's

@@ -31,10 +31,10 @@ bstep xs_step 0 v = {xin_dc} * (1 - exp(-max(time - t_en, 0) / 40n))
 rstep xs_step xin_step 50
 
 * two copies of the detector and comparator on one time axis
-xdet_ramp xin_ramp arm ib_det_ramp pk_ramp ref_ramp vdd 0 peak_detector
-xcmp_ramp pk_ramp ref_ramp ib_cmp_ramp en ok_ramp vdd 0 comparator
-xdet_step xin_step arm ib_det_step pk_step ref_step vdd 0 peak_detector
-xcmp_step pk_step ref_step ib_cmp_step en ok_step vdd 0 comparator
+xdet_ramp xin_ramp arm ib_det_ramp pk_ramp ref_ramp vdd 0 en peak_detector
+xcmp_ramp pk_ramp ref_ramp ib_cmp_ramp en ok_ramp vdd 0 arm comparator
+xdet_step xin_step arm ib_det_step pk_step ref_step vdd 0 en peak_detector
+xcmp_step pk_step ref_step ib_cmp_step en ok_step vdd 0 arm comparator
 cok_ramp ok_ramp 0 5f
 cok_step ok_step 0 5f
 

@@ -92,13 +92,26 @@ proc measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Samples of a window and the rising crossings of their mean level
+# Average over time by the trapezoidal rule
+proc measure::time_mean {times values} {
+    if {[llength $times] < 2} {
+        error "time mean needs two samples or more"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + ($v0 + $v1) / 2.0 * ($t1 - $t0)}]
+    }
+    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# Samples of a window and the rising crossings of their mean level. The mean is
+# taken over time because the simulator crowds its steps into parts of a cycle.
 proc measure::cycles {times values from to} {
     lassign [window $times $values $from $to] windowTimes windowValues
     if {[llength $windowValues] < 4} {
         error "too few samples between $from and $to"
     }
-    set level [mean $windowValues]
+    set level [time_mean $windowTimes $windowValues]
     return [list $windowTimes $windowValues [crossings $windowTimes $windowValues $level rise]]
 }
 

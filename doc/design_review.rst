@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, with only the
 requirements and the plan in hand. Each finding below comes with the case
 that showed it. The plan was changed for every finding, and no limit of the
 specification was eased. The last column names what now covers the finding.
-A second reading of the plan added case 10.
+A second reading of the plan added case 10, and a reading of the plans for
+the corners, the drawn core, the model and the logic added cases 11 to 15.
 
 .. list-table::
    :header-rows: 1
@@ -61,11 +62,8 @@ A second reading of the plan added case 10.
        core's DC has settled, and pk is held at ref until then. pk and ref
        have matched time constants.
      - startup prints xin_at_ok_mv, the xin swing at the first osc_ok edge,
-       and ok_edges, held to exactly one by the project row ok_once. In a
-       copy of the startup deck at tt with en low from 1.5 us to 1.7 us,
-       osc_ok fell once and rose once, 24 ns after en returned, while the
-       resonator still rang with 211 mV at xin. lo was 769 mV peak to peak
-       20 ns later (schematic).
+       and ok_edges, held to exactly one by the project row ok_once. The
+       en toggle during steady oscillation is the toggle deck of case 11.
    * - 5
      - The bond wires and C0 turn inductive above about 8 GHz and form a
        Colpitts tank near 12 GHz with C1' and C2', where M1 still has gain.
@@ -102,11 +100,11 @@ A second reading of the plan added case 10.
      - medium
      - codesign.tcl carries the buffer's input conductance at xin as its
        own term, read from an .ac run of lo_buffer with its real loads.
-     - The buffer_ac bench prints gin_us, 41 uS at tt on the schematic,
+     - The buffer_ac bench prints gin_us, 54.2 uS at tt on the schematic,
        and codesign.tcl measures the buffer's loading in its own decks. A
        run of loopgain at tt with lo_buffer, its squarer and the mixer-like
        load taken out of a copy of the deck gave a loop gain of 4.05,
-       against 3.95 with them (`signoff sim signoff/ascfbosc.toml loopgain
+       against 3.91 with them (`signoff sim signoff/ascfbosc.toml loopgain
        --corner tt --samples 0`, schematic).
    * - 9
      - div8 and ref_clk edges come within about 80 ps, and a flow that
@@ -126,3 +124,43 @@ A second reading of the plan added case 10.
        from the ref_clk domain before each window opens.
      - tests/freq_counter_tb.sv follows a good window with one where div8
        is stopped and expects a count of 0.
+   * - 11
+     - osc_ok returns before arm after an en toggle. At ss_cold, from
+       steady oscillation with en low from 300 ns to 500 ns, osc_ok rose
+       35 ns after en returned while arm was still low, and lo was 443 mV
+       peak to peak 20 ns later. While en was low the hold switch shared
+       pk's stored peak onto shf.
+     - high
+     - The comparator's output gate takes arm as a third input beside en,
+       so osc_ok cannot rise before arm. Two switches in peak_detector pull
+       pk and shf to vss while en is low, so no stored peak survives a
+       toggle.
+     - Project rows toggle_order (toggle.ok_after_arm_ns at least 0) and
+       toggle_function (toggle.lo_pp_mv at least 600 mV), held at ss_cold.
+       The toggle deck starts settled and holds en low from 300 ns to
+       500 ns. At ss_cold osc_ok rose 0.70 ns after arm, 237 ns after en
+       returned, and lo was 1017 mV. At ff_hot osc_ok rose 0.06 ns after
+       arm, 92 ns after en returned, and lo was 1362 mV (`signoff sim
+       signoff/ascfbosc.toml toggle --corner ss_cold`, and ff_hot,
+       schematic). With en
+       tied to a supply that ramps to 1.62 V in 1 us at ss_cold, the core
+       started, osc_ok rose once, 1258 ns after en crossed half the supply,
+       and lo was 898 mV 20 ns later (`signoff sim signoff/ascfbosc.toml
+       supply_ramp --corner ss_cold`, schematic).
+   * - 14
+     - A buffer current within 20% of tt cannot be held from bias_cgm,
+       whose currents are 0.68 of tt at ss_cold and 1.44 at ff_hot. The
+       miss is headroom. I RL was 0.47 V at tt and 0.27 V at ss_cold, which
+       capped lo near 0.54 V peak to peak, and lo 20 ns after osc_ok was
+       517 mV at ss_cold.
+     - medium
+     - The buffer's gate is AC-coupled from xin and biased by a replica of
+       Mb that bias_cgm feeds through the sink ib_buf, and its load is the
+       same poly as the bias resistor. The target is I RL of at least
+       0.4 V at ss_cold with the gain at f_osc within 20% of tt.
+     - buffer_ac prints current_ua, irl_v and gain at every corner. I RL is
+       0.818 V at tt, 0.697 V at ss_cold and 0.950 V at ff_hot, and the
+       gain at 1.92 GHz is 2.20, 2.22 and 2.37 (`signoff sim
+       signoff/ascfbosc.toml buffer_ac --corner ss_cold`, and likewise at
+       tt and ff_hot, schematic). Row function: lo 20 ns after osc_ok is
+       894 mV at ss_cold in the startup bench.

@@ -356,10 +356,10 @@ proc codesign::circuit {header netlist} {
         ".include [file join $root model fbar.spice]" \
         ".include [file join $root benches mixer_load.spice]" \
         "vsup vdd 0 {vdd}" "ven ens 0 {vdd}" "ren ens en 50" \
-        "xbias en arm ib_core ib_det ib_cmp vdd 0 bias_cgm" \
+        "xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm" \
         "xdetload ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "xcmpload ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-        "xbuf xin lo vdd 0 lo_buffer" "xsquarer lo vdd sq vdd 0 lo_squarer" "xmixer lo 0 mixer_load"] \n]
+        "xbuf xin lo vdd 0 ib_buf lo_buffer" "xsquarer lo vdd sq vdd 0 lo_squarer" "xmixer lo 0 mixer_load"] \n]
 }
 
 # Double-injection return ratio near f_osc, as nutmeg lines; sets gain and fzero
@@ -478,8 +478,9 @@ proc codesign::check {} {
     puts $channel "codesign buffer input"
     puts $channel [join [list ".include $header" ".include $netlist" \
         ".include [file join $root benches mixer_load.spice]" \
-        "vsup vdd 0 {vdd}" "vxin xin 0 dc $vxin ac 1" \
-        "xbuf xin lo vdd 0 lo_buffer" "xsquarer lo vdd sq vdd 0 lo_squarer" "xmixer lo 0 mixer_load" \
+        "vsup vdd 0 {vdd}" "vxin xin 0 dc $vxin ac 1" "ven ens 0 {vdd}" "ren ens en 50" \
+        "xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm" \
+        "xbuf xin lo vdd 0 ib_buf lo_buffer" "xsquarer lo vdd sq vdd 0 lo_squarer" "xmixer lo 0 mixer_load" \
         ".control" "set num_threads=1" "ac lin 1 $fzero $fzero" \
         "let gbuffer = real(-i(vxin))" "echo \"gbuffer = \$&gbuffer\"" ".endc" ".end"] \n]
     close $channel

@@ -5,8 +5,9 @@
 .subckt ascfbosc en test_en xin xout lo div8 osc_ok vdd vss
 
 * bias
-xbias en arm ib_core ib_det ib_cmp vdd vss bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd vss ib_buf bias_cgm
 cw_ib_core ib_core vss 5f
+cw_ib_buf ib_buf vss 5f
 cw_arm arm vss 3f
 
 * Pierce core; M1's gate joins xin here, which is where loopgain breaks the loop
@@ -15,7 +16,7 @@ cw_xin xin vss 10f
 cw_xout xout vss 10f
 
 * carrier
-xbuffer xin lo vdd vss lo_buffer
+xbuffer xin lo vdd vss ib_buf lo_buffer
 cw_lo lo vss 5f
 
 * test-mode prescaler
@@ -23,8 +24,8 @@ xprescaler lo test_en div8 vdd vss prescaler_div8
 cw_div8 div8 vss 5f
 
 * amplitude detector
-xdetector xin arm ib_det pk ref vdd vss peak_detector
-xcomparator pk ref ib_cmp en osc_ok vdd vss comparator
+xdetector xin arm ib_det pk ref vdd vss en peak_detector
+xcomparator pk ref ib_cmp en osc_ok vdd vss arm comparator
 cw_pk pk vss 2f
 cw_ref ref vss 2f
 cw_osc_ok osc_ok vss 3f

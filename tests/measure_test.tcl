@@ -78,6 +78,25 @@ set envelope [measure::envelope [measure::column $table time] [measure::column $
 lassign [measure::growth $envelope 150e-9 400e-9] tau residual
 check "tau 50 ns within 1%" {abs($tau / 50e-9 - 1) < 0.01}
 
+puts "growing sine sampled ten times as densely in its negative half cycles"
+set pi 3.141592653589793
+set rows {}
+set time 0.0
+while {$time <= 450e-9} {
+    set phase [expr {sin(2 * $pi * 1.92e9 * $time)}]
+    lappend rows [list $time [expr {1e-6 * exp($time / 100e-9) * $phase}]]
+    set time [expr {$time + ($phase < 0 ? 2e-12 : 20e-12)}]
+}
+write_table $path {time v(x)} $rows
+set table [measure::read_table $path]
+set uneven [measure::envelope [measure::column $table time] [measure::column $table v(x)] 50e-9 450e-9]
+check "envelope starts at the first cycle despite uneven steps" {[lindex $uneven 0] < 52e-9}
+lassign [measure::growth $uneven 150e-9 400e-9] tau residual
+check "tau 100 ns within 2% despite uneven steps" {abs($tau / 100e-9 - 1) < 0.02}
+check "time mean of a square wave weights by time" {abs([measure::time_mean {0 1 1 3} {1 1 -1 -1}] + 1.0 / 3) < 1e-12}
+check "time mean of a square wave in the other order" {abs([measure::time_mean {0 2 2 3} {-1 -1 1 1}] + 1.0 / 3) < 1e-12}
+check_error "time mean of one sample" {measure::time_mean {0} {1}} "*two samples*"
+
 puts "decaying sine gives no time constant"
 write_table $path {time v(x)} [sine_rows 1.92e9 1e-3 -200e-9 0.0 5e-12 450e-9]
 set table [measure::read_table $path]

@@ -6,6 +6,7 @@ cd $root
 # Each test prints a closing line "N passed, M failed"
 set tests {
     {measurement scripts} {tclsh tests/measure_test.tcl}
+    {toggle script} {tclsh tests/toggle_test.tcl}
     {FBAR ring-down} {tclsh tests/fbar_ring_test.tcl}
     {co-design equations} {tclsh tests/codesign_test.tcl}
     {loop-gain measurement} {tclsh tests/loopgain_known_test.tcl}

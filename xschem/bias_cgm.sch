@@ -690,3 +690,23 @@ C {lab_pin.sym} 2020 670 0 1 {name=l151 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 1980 700 0 0 {name=l152 sig_type=std_logic lab=rab}
 C {lab_pin.sym} 2020 730 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 700 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {iopin.sym} -700 -480 0 0 {name=p8 lab=ib_buf}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MO4
+W=4
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l155 sig_type=std_logic lab=ib_buf}
+C {lab_pin.sym} 180 200 0 0 {name=l156 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 220 230 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {2 units, 10 uA to the LO buffer} 260 150 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -450 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -420 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -390 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 -330 0 0 {name=p8 lab=arm}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mp0
 W=2
 L=2
@@ -324,7 +325,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l73 sig_type=std_logic lab=o}
 C {lab_pin.sym} 20 910 0 1 {name=l74 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 20 880 0 1 {name=l75 sig_type=std_logic lab=vdd}
-T {NAND with en, then the output inverter} 60 810 0 0 0.2 0.2 {}
+T {NAND with en and arm, then the output inverter} 60 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 880 0 0 {name=Mgp2
 W=0.84
 L=0.15
@@ -377,7 +378,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 850 0 1 {name=l84 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1180 880 0 0 {name=l85 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1220 910 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 910 0 1 {name=l86 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1220 880 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mop
 W=1.68
@@ -415,3 +416,40 @@ C {lab_pin.sym} 420 1070 0 1 {name=l92 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 1100 0 0 {name=l93 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 420 1130 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=Mgn3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 850 0 1 {name=l96 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1580 880 0 0 {name=l97 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1620 910 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 880 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 880 0 0 {name=Mgp3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 880 0 0 {name=l101 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 2020 910 0 1 {name=l102 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 2020 880 0 1 {name=l103 sig_type=std_logic lab=vdd}
+T {third input, so osc_ok never rises before arm} 1660 810 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {opin.sym} -400 -450 0 0 {name=p4 lab=pk}
 C {opin.sym} -400 -420 0 0 {name=p5 lab=ref}
 C {iopin.sym} -400 -390 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 -330 0 0 {name=p8 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mp0
 W=2
 L=2
@@ -304,3 +305,77 @@ C {lab_pin.sym} 820 1070 0 1 {name=l78 sig_type=std_logic lab=armb}
 C {lab_pin.sym} 780 1100 0 0 {name=l79 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 820 1130 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1100 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Mei
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1290 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l83 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1350 0 1 {name=l84 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1320 0 1 {name=l85 sig_type=std_logic lab=vdd}
+T {minimum inverter for the discharge} 60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1320 0 0 {name=Mei2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1290 0 1 {name=l86 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 380 1320 0 0 {name=l87 sig_type=std_logic lab=en}
+C {lab_pin.sym} 420 1350 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1320 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1320 0 0 {name=Mdk
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1290 0 1 {name=l90 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 780 1320 0 0 {name=l91 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 1350 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1320 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {empties pk and shf while en is low, so no stored peak outlasts a toggle} 860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=Mds
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1290 0 1 {name=l94 sig_type=std_logic lab=shf}
+C {lab_pin.sym} 1180 1320 0 0 {name=l95 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 1350 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1320 0 1 {name=l97 sig_type=std_logic lab=vss}

@@ -1,0 +1,31 @@
+ascfbosc start-up from a supply ramp with en already high
+
+.include $ROOT/model/fbar_params.spice
+.include $ROOT/model/fbar.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/spice/prescaler_div8.spice
+.include $ROOT/spice/ascfbosc.spice
+
+* supply ramp over 1 us, en tied to the supply, test_en low, both through 50 ohm
+vdd vdd 0 pwl(0 0 1u {vdd})
+ren vdd en 50
+vtest test_source 0 0
+rtest test_source test_en 50
+
+* IP with its resonator and loads
+xdut en test_en xin xout lo div8 osc_ok vdd 0 ascfbosc
+xres xin xout 0 fbar
+xload lo 0 mixer_load
+cdiv8 div8 0 5f
+
+.options vntol=1e-9 abstol=1e-14
+.save v(en) v(xin) v(lo) v(osc_ok) i(v.xres.vmot)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 3u 0 10p
+wrdata startup.txt v(en) v(xin) v(lo) v(osc_ok) i(v.xres.vmot)
+.endc
+.end

@@ -33,13 +33,13 @@ xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FB
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias_cgm | xschem/bias_cgm.sch | beta multiplier on res_high_po, start-up, fast-start pulse, arm delay |
+| bias_cgm | xschem/bias_cgm.sch | beta multiplier on res_high_po, start-up, fast-start pulse, arm delay, sinks ib_core, ib_det, ib_cmp and ib_buf |
 | pierce_core | xschem/pierce_core.sch | M1, M2 source, M3 mirror, triode feedback bias, C1 and C2 in cap_mim_m3_1 |
-| lo_buffer | xschem/lo_buffer.sch | common source on xin with a poly load |
+| lo_buffer | xschem/lo_buffer.sch | common source, AC-coupled from xin, biased by a replica from ib_buf, with a poly load |
 | lo_squarer | xschem/lo_squarer.sch | AC-coupled self-biased inverter, gated by test_en |
 | tspc_div2 | xschem/tspc_div2.sch | one TSPC toggle stage |
-| peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference |
-| comparator | xschem/comparator.sch | continuous-time comparator with hysteresis |
+| peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference, emptied while en is low |
+| comparator | xschem/comparator.sch | continuous-time comparator with hysteresis, output gated by en and arm |
 | prescaler_div8 | spice/prescaler_div8.spice | squarer and three tspc_div2 |
 | ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads |
 | freq_counter | rtl/freq_counter.sv | window counter |

@@ -8,6 +8,10 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Testmode refused at ss_cold.** The window started 600 ns after the 30% initial condition, and at ss_cold the envelope still moved 1.75% in the last 100 ns, so the bench printed no count. The start pulse now comes at 800 ns.
 
+**Toggle deck refused at ss_cold.** Started at about 80% of the steady motional current, the envelope still moved 1.23% in the 100 ns before en fell at 400 ns, so the deck printed nothing. The kick now follows the corner's supply and starts the resonator at about 97% of its steady amplitude, and en falls at 300 ns. A start so close to steady shows no growth, so the toggle script asks only for a settled envelope. A resonator that only rings down moves more than 30% in 100 ns and still prints no figure.
+
+**No growth time constant at ss_cold.** With the buffer's load at 3.2 kOhm, startup printed no tau_ns at ss_cold. The envelope finds cycles by crossings of the window's mean level, and that mean was taken over samples. ngspice crowds its steps into one half of the large steady cycles, so the sample mean of the motional current sat at -16 uA, out of reach of every cycle in the growth window. The level is now the mean over time, by the trapezoidal rule, which is -0.3 uA in the same run.
+
 ## Core and bias
 
 **Bias stuck at ss_cold.** The first start-up device shorted the PMOS gate line to the NMOS gate line. Because Vtn plus |Vtp| exceeds 1.62 V at ss_cold, that node settled at 0.57 V with neither diode on. The start-up device now pulls only the PMOS gate line to ground, through a switch gated by en.
@@ -36,6 +40,10 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Buffer input capacitance over its limit.** A buffer with M1's own length of 0.25 um put 38 fF on xin against the 25 fF limit. A length of 0.15 um gives 14 fF. The buffer current then tracks M1 less closely at ss_cold (0.43 of tt against 0.6).
 
+**Carrier of 517 mV at ss_cold.** The buffer's gate sat on xin, so its current followed M1's gate-source voltage through a shorter channel and fell to 0.43 of tt at ss_cold. I RL was 0.27 V there, which capped lo near 0.54 V peak to peak. The gate is now AC-coupled from xin through 206 fF and biased through 81 kOhm from a replica diode one tenth the width of Mb. The replica takes 20 uA from a new bias_cgm sink (ib_buf), turned around by a PMOS mirror in the buffer. The constant-gm current spreads from 0.67 to 1.45 of tt over the corners, but Mb runs at a higher drain voltage than its replica and gains more from DIBL where the current is low, so the buffer's current only spreads from 0.76 to 1.33 of tt. RL is res_high_po like the bias resistor. I RL is now 0.70 V at ss_cold, the gain at 1.92 GHz stays within 8% of tt at every corner, and lo 20 ns after osc_ok is 894 mV at ss_cold.
+
+**Power at tt of 2.97 mW.** The first AC-coupled sizing (340 uA into 1.8 kOhm) raised the steady power at tt from 2.74 mW to 2.97 mW, at the edge of the 3.0 mW budget, and left 4.2 mW at ff_hot. In steady state xin swings 660 mV at tt and 820 mV at ff_hot, which drives the buffer far into class AB. Its mean current is then (vdd minus the mean of lo) over RL, whatever its bias, and source degeneration does not change that. The DC-coupled buffer had drawn less at tt because its gate followed xin's DC down as the oscillation grew. Mb now runs at 265 uA into 3.2 kOhm. I RL rises to 0.70 V at ss_cold, the gain holds, and the steady power is 2.70 mW at tt and 3.98 mW at ff_hot.
+
 **Peak follower threshold near 330 mV.** The first peak follower (W 1 um, L 0.5 um at 5 uA) sat in moderate inversion and rectified only 34 mV of a 140 mV swing. A wider and shorter follower (W 4 um, L 0.15 um) works in weak inversion and rectifies 62 mV.
 
 **Comparator threshold at 182 mV.** A cross-coupled pair 1.2 times the diode size gave 21 mV of hysteresis each way. A ratio of 0.85 with L 2 um gives about 9 mV and halves the offset sigma to 2.3 mV.
@@ -43,6 +51,8 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 **osc_ok early at ss_cold.** pk was held at a rest level with no lag, so while xin's DC was still settling the hold node led ref by the slope times the reference lag, and osc_ok rose at 90 ns. The hold node now has the same RC lag as the reference.
 
 **Threshold offset of 110 mV.** A follower width ratio of 8 made too large an offset. A ratio of 3 centres the threshold at 141 mV at tt.
+
+**osc_ok back before arm after an en toggle.** While en was low the hold switch shared pk's stored peak onto shf, and the comparator, gated by en alone, tripped 35 ns after en returned at ss_cold, while arm was still low. The comparator's output gate now takes arm as a third input, and two small switches in the detector (Mdk, Mds) pull pk and shf to vss while en is low. In a copy of the toggle deck at ss_cold that also saves them, pk and shf were below 11 mV 5 ns after en fell. In the toggle deck itself osc_ok rises 0.7 ns after arm.
 
 ## Squarer, prescaler and counter
 
