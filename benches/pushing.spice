@@ -7,7 +7,7 @@ ascfbosc frequency pushing, two supplies on one time axis
 .include $ROOT/spice/ascfbosc.spice
 
 * Both copies share the integrator's steps, so its frequency warp cancels.
-.param fbar_kick = 17
+.param fbar_kick = 22
 .param vdd_low = 1.62
 .param vdd_high = 1.98
 

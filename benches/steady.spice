@@ -6,8 +6,8 @@ ascfbosc steady state with every block running
 .include $ROOT/spice/prescaler_div8.spice
 .include $ROOT/spice/ascfbosc.spice
 
-* start the resonator near 30% of its steady amplitude at tt (about 4 mA of motional current)
-.param fbar_kick = 17
+* start the resonator near 30% of its steady amplitude at tt (about 2.8 mA of motional current)
+.param fbar_kick = 22
 
 * supply and control inputs through 50 ohm
 vdd vdd 0 {vdd}

@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, with only the
 requirements and the plan in hand. Each finding below comes with the case
 that showed it. The plan was changed for every finding, and no limit of the
 specification was eased. The last column names what now covers the finding.
-A second reading of the plan added case 10.
+A second reading of the plan added case 10, and a reading of the landed
+design added cases 11 to 15, of which case 12 is covered here.
 
 .. list-table::
    :header-rows: 1
@@ -22,20 +23,31 @@ A second reading of the plan added case 10.
      - high
      - Size for 3.5 at ss_cold and 3 at -3 sigma, about 4.2 at tt with the
        core at 750 uA. The co-design's worst case is resistor high,
-       capacitor high, cold and gm1 at -3 sigma.
-     - Row loop_gain_mismatch (loopgain, 30 samples at every corner). Run
-       without arguments, model/codesign.tcl prints the worst-case margin,
-       1.00 for the drawn core.
+       capacitor high, cold and gm1 at -3 sigma. Later, C1 and C2 shrank to
+       2 units of 73 fF, the membrane area to 0.25 and the bias mirror's
+       mismatch to a loop-gain sigma of 2.1% at ss_cold.
+     - Row loop_gain_mismatch: the worst of 30 samples is 4.66 at ss_cold,
+       5.01 at tt and 5.31 at ff_hot (`signoff sim signoff/ascfbosc.toml
+       loopgain --corner CORNER -j 2`, schematic). Run without arguments,
+       model/codesign.tcl prints gm1 over the critical gm in the worst case
+       (with 20 fF of wiring on each node), 5.48 for the drawn core, a
+       margin of 1.61 on 3.4.
    * - 2
      - A negative-resistance ratio at the motional branch ignores losses at
        the drain. With ro1 and ro2 at 2.7 kOhm a design that reads 3.0 has
        a true loop gain near 2.4.
      - high
      - M1's gate is the port g. loopgain breaks the loop between g and xin
-       and reads the return ratio at its zero-phase frequency.
-     - Project row loopgain_gm: at tt the return ratio agrees within 5% with
-       gm1 from the operating point over the co-design's critical gm
-       (codesign.loopgain_gm_error_pct).
+       and reads the return ratio at its zero-phase frequency. codesign.tcl
+       computes every loss of the die from element values at the operating
+       point, each as a named term beside the plain (5.17).
+     - Row codesign_gm: the equation's critical gm is within 0.7% of
+       simulation at tt, 0.2% at ss_cold and 0.9% at ff_hot (`signoff sim
+       signoff/ascfbosc.toml codesign --corner CORNER -j 2`, schematic).
+       Project row loopgain_gm is missed at 32.2% (tt): the double-injection
+       return ratio reads 24% below gm1 over the critical gm, because M1's
+       gate-drain capacitance returns the xout swing into the break. The
+       bench thus reads low, never high. Listed in signoff/pending.
    * - 3
      - The trapezoidal rule shifts the resonance by -(w h)^2/12, about
        -1200 ppm at a 10 ps step. Two runs at different supplies take
@@ -126,3 +138,19 @@ A second reading of the plan added case 10.
        from the ref_clk domain before each window opens.
      - tests/freq_counter_tb.sv follows a good window with one where div8
        is stopped and expects a count of 0.
+   * - 12
+     - The co-design check breaks on the extracted core. signoff's extracted
+       netlist is flat, with one device a finger and new names, so a check
+       that keeps one finger a role reads gm1 as 0.77 mS instead of 7.68 mS.
+     - high
+     - codesign.tcl collects every device of a role in either source-drain
+       order, sums W, gm, gds and capacitances over the fingers, fails unless
+       the summed widths match the schematic's, and finds M1's gate by its
+       net g1, which the layout must label.
+     - tests/codesign_test.tcl reads tests/cases/pierce_core_fingers.spice
+       (M1 in 10 fingers and M2 in 30, both orders, parasitic capacitors)
+       and must fail on tests/cases/pierce_core_garbled.spice. With
+       pierce_core replaced by that case in the codesign bench's netlist at
+       tt, the check read all 58 elements and a critical gm 1.2% from
+       simulation. It has not run on a drawn layout, which does not exist
+       yet.

@@ -7,7 +7,7 @@
 .param fbar_q = 2000
 
 * membrane area, relative to the reference
-.param fbar_area = 0.5
+.param fbar_area = 0.25
 
 * bond wire and pad
 .param fbar_lbond = 0.4e-9

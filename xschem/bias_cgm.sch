@@ -14,8 +14,8 @@ C {iopin.sym} -700 -560 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -520 0 0 {name=p7 lab=vss}
 T {beta multiplier, gm of MN1 set by R} 0 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 -570 0 1 {name=l8 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 -600 0 0 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -630 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {5 uA per branch, L 2 for matching} 60 -650 0 0 0.2 0.2 {}
+T {5 uA per branch, 8 by 4 so mirror mismatch stays small} 60 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MP2
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,8 +52,8 @@ C {lab_pin.sym} 220 -630 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -600 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {same as MP1} 260 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1
-W=2
-L=2
+W=3
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,10 +69,10 @@ C {lab_pin.sym} 20 -430 0 1 {name=l16 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 -400 0 0 {name=l17 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 20 -370 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -400 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {unit device, 5 uA, 2 by 2 for matching} 60 -450 0 0 0.2 0.2 {}
+T {unit device, 5 uA, 3 by 3 for matching} 60 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN2
-W=8
-L=2
+W=12
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,8 +253,8 @@ C {lab_pin.sym} 1420 -370 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -400 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {sinks} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MO1
-W=10
-L=2
+W=15
+L=3
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,8 +272,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {5 units, 25 uA to the core mirror} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MO2
-W=2
-L=2
+W=3
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,8 +291,8 @@ C {lab_pin.sym} 220 30 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {1 unit, 5 uA to the detector} 260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MO3
-W=2
-L=2
+W=3
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,8 +388,8 @@ C {lab_pin.sym} 820 200 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {about 6 times ib_core while the pulse lasts} 860 150 0 0 0.2 0.2 {}
 T {pulse and arm ramps} 0 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MR1
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,13 +425,13 @@ C {lab_pin.sym} -20 700 0 0 {name=l92 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 730 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {reset while en is low} 60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=CR1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=CR1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 670 0 1 {name=l95 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 200 730 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {pulse about 30 ns at tt} 240 650 0 0 0.2 0.2 {}
+T {pulse about 40 ns at tt} 240 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MR3
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,7 +467,7 @@ C {lab_pin.sym} 380 700 0 0 {name=l102 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 420 730 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {reset while en is low} 460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=CR2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=CR2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 670 0 1 {name=l105 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 600 730 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {arm about 150 ns at tt} 640 650 0 0 0.2 0.2 {}

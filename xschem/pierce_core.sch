@@ -32,15 +32,15 @@ C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {gm 7.7 mS at 750 uA, L 0.25 for ro1 near 6.5 kOhm} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 150 0 0 {name=Rg
-W=2
-L=0.35
+W=5.73
+L=2.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -200 120 0 1 {name=l12 sig_type=std_logic lab=g}
 C {lab_pin.sym} -200 180 0 1 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -220 150 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {about 250 Ohm with Cgs, damps the bond-wire mode near 12 GHz} -160 100 0 0 0.2 0.2 {}
+T {about 205 Ohm with Cgs, damps the bond-wire mode near 16 GHz; wide and long for matching} -160 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M2
 W=240
 L=1
@@ -85,7 +85,7 @@ C {lab_pin.sym} -500 -170 0 1 {name=l24 sig_type=std_logic lab=ib}
 T {1 pF, filters bias noise on the M2 gate} -460 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -150 0 0 {name=Mfb
 W=0.42
-L=1.25
+L=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,7 +101,7 @@ C {lab_pin.sym} 320 -180 0 1 {name=l25 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 280 -150 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -120 0 1 {name=l27 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 320 -150 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {low-Vt triode, with Mfbp about 37 kOhm, Rfb C2 near 30 ns} 360 -200 0 0 0.2 0.2 {}
+T {low-Vt triode, with Mfbp about 70 kOhm, Rfb C2 near 30 ns} 360 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -150 0 0 {name=Mfbp
 W=0.84
 L=0.5
@@ -121,14 +121,14 @@ C {lab_pin.sym} 430 -150 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 -180 0 1 {name=l31 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 470 -150 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {off once settled, charges xin while xout is high at start} 510 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=8.3 L=8.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=5.9 L=5.9 MF=2 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 1 {name=l33 sig_type=std_logic lab=xout}
 C {lab_pin.sym} 300 180 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {4 units of 138 fF, C1 about 0.83 pF with pad and devices} 340 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=8.3 L=8.3 MF=4 spiceprefix=X}
+T {2 units of 73 fF, C1 about 0.39 pF with pad and devices} 340 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=2 spiceprefix=X}
 C {lab_pin.sym} 600 120 0 1 {name=l35 sig_type=std_logic lab=xin}
 C {lab_pin.sym} 600 180 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {4 units of 138 fF, same units as C1 so the two match} 640 100 0 0 0.2 0.2 {}
+T {2 units of 73 fF, same units as C1 so the two match} 640 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -600 0 0 {name=Mpu
 W=1
 L=0.15

@@ -44,7 +44,7 @@ xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FB
 | ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads |
 | freq_counter | rtl/freq_counter.sv | window counter |
 
-The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17), with the buffer's input conductance at xin as a term of its own. Run `tclsh model/codesign.tcl` to print the design and its worst-case margin. For the drawn core (area 0.5, 750 uA) it prints a loop gain of 4.11 at tt and 3.00 in its worst case (resistor high, capacitor high, cold, gm1 at -3 sigma), a margin of 1.00, and 2.87 when the MIM capacitors are given an estimated Q of 500. The kit's cap_mim_m3_1 is an ideal capacitor, so the simulated rows see no capacitor loss. The sweep's lowest-current point (area 0.95, 683 uA) is not adopted yet.
+The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled buffer and detector, and at 413 uA xin sits 48 mV lower at tt. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 is an ideal capacitor, so the simulated rows see no capacitor loss. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (5.21 against 6.91 at tt), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.
 
 ## Results
 

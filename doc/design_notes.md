@@ -28,7 +28,27 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **ramp_ratio read 0.93 with no real droop.** The trapezoidal method rang at about 50 uA in the current of the mirror's decoupling capacitor. The bias_start deck, which has no resonator, uses the Gear method.
 
-**Equation (5.17) 36% off the simulated critical gm.** With only ro1, ro2, Rfb and the buffer, the equation missed the gate resistor, the mirror and the drop of gm at 1.9 GHz. The check now measures the conductances at xin, at xout and across them at f_osc, refers the critical gm through Re(gm)/gm1, and prints the plain figure as gmcrit_plain_ms.
+**Equation (5.17) 36% off the simulated critical gm.** With only ro1, ro2, Rfb and the buffer, the equation missed the gate resistor, the mirror and the drop of gm at 1.9 GHz. A later version fed the die network's simulated admittances back into the equation, which made its agreement say little. The check now computes every loss from the element values at the operating point (see the next entries), and prints the plain (5.17) figure as gmcrit_plain_ms.
+
+**Loop-gain sigma of 4.6% at ss_cold.** Copies of the loopgain deck at ss_cold, nominal, were run with one device at a time moved by its own kit mismatch sigma (through a copy of the kit's model file with a per-instance sigma shift). The beta multiplier carried most of it: MN1 34%, MP2 25%, MP1 24%, then the gate resistor Rg 8%, the core mirror's M3 4%, MN2 3% and MO1 1% of the variance. The summed shares predicted 4.2%. The PMOS pair of bias_cgm (and its ramp mirrors) is now 8 um by 4 um, the NMOS units 3 um by 3 um, and Rg is 5.73 um by 2.3 um at the same resistance. The 30-sample run at ss_cold now reads 2.1%, and the shares predict 2.0%, led by MN1 (43%), MP1 and MP2 (37%) and M3 (11%).
+
+**Bias start slowed by larger NMOS units.** NMOS units of 4 um by 4 um moved t90 at ss_cold to 216 ns, because ng then charges the fast-start sink late. Units of 3 um by 3 um keep t90 at 59 ns. The larger PMOS pair also holds pg low longer after en, which brought arm forward to 85 ns at tt. CR2 is now 28 um (arm 141 ns at tt, 267 ns at ss_cold) and CR1 20 um.
+
+**Gate resistor cost 22% of the loop gain.** With C1 and C2 of 4 units of 138 fF and an area of 0.5, shorting Rg raised the loop gain at tt from 3.95 to 5.05 but the 12 GHz mode to 1.47. Rg took about 200 uS at xin, 60 uS at xout through Cgd and 6% of gm1. Wider or shorter resistors, M1 at L 0.15, 0.18 and 0.35 um, and C1/C2 ratios of 3:5 and 5:3 all traded main-mode gain for parasitic gain at about the same rate. Smaller C1, C2 and membrane area broke the trade: RL rises with 1/C_T^2 and the bond-wire mode moves from 11.6 GHz to 16 GHz, where Rg damps it more. C1 and C2 are now 2 units of 73 fF each, the area is 0.25 and Rg about 200 ohm, which gives a loop gain of 5.21 at tt with a parasitic gain of 0.22.
+
+**Critical gm 5% high without the gate resistor's phase.** With every loss of the die as its own term, the equation still read the critical gm 5% above simulation. Rg delays gm1 by about 11 degrees at f_osc, and to second order the quadrature part of gm lowers the loading, which (5.17) cannot show. The term gm_phase carries it, and the critical gm now agrees within 1.1% at every corner.
+
+**Double injection reads below gm1 RL C1/C2.** The loopgain return ratio at the g to xin break is 5.22 at tt, while gm1 over the critical gm is 6.90. M1's gate-drain capacitance returns the xout swing into the break through Rg. In a one-off linear calculation outside the project, with M1's gate network, the shunts at xin and xout and the resonator solved for the bench's two injections, the two agreed exactly once Cgd was set to zero, and both gave the same critical gm. The bench therefore reads the loop gain low, by 24% at this RL, which is on the safe side for loop_gain, and the project row loopgain_gm is missed.
+
+**Sweep's current not adopted.** The co-design sweep chooses area 0.25, two 73 fF units for each of C1 and C2, 75 kOhm and 413 uA, and the drawn core takes all but the current. At 413 uA (M2 narrowed to 136 um in a copy of the loopgain deck) the bench read 4.47 at tt and 4.11 at ss_cold, but xin's DC level fell by 48 mV at tt and 37 mV at ss_cold. That level biases the DC-coupled buffer and detector, which are sized for M1's present current density, so the core stays at 729 uA.
+
+**M2 read as reversed.** ngspice reports vds of a PMOS with its sign adjusted, positive in normal operation, so the device model first swapped M2's drain and source and read ro2 as 170 ohm. Forward operation is now vds at or above zero for both types.
+
+**Drain loss of M2 missing at 1.9 GHz.** The kit sets rbodymod 1, and the 50 ohm body resistors put about 20 uS of real conductance on a wide PMOS drain through its junction capacitance. The device model carries the five body resistors.
+
+**Larger swing raised the power.** With RL near 1 kOhm the steady swing at tt grew to 899 mV at xin (xin from -0.20 V to 1.60 V) and 747 mV at xout, and the DC-coupled buffer and detector draw more on the larger swing. Whole-IP power at tt rose from 2.74 mW to 2.87 mW with the core current unchanged, inside the 3.0 mW budget.
+
+**MIM capacitance counted m times.** The capacitance that ngspice reports for a capacitor already holds its multiplier, so multiplying by m put C1' at 2.7 pF. The check reads the value as reported.
 
 ## Buffer, detector and comparator
 
