@@ -8,19 +8,19 @@ set m2_w 8.0
 set m2_l 1.0
 set m2_nf 30
 set m3_nf 1
-set rg_l 3.3
-set cap_side 8.3
-set cap_units 4
+set rg_l 2.3
+set cap_side 5.9
+set cap_units 2
 set cdec_side 16
-set mfb {0.42 1.25}
+set mfb {0.42 2.5}
 set mfbp {0.84 0.5}
 set mpu {1 0.15}
 set minvp {1 0.15}
 set minvn {0.5 0.15}
 set mpd {0.42 0.15}
 
-if {$cap_units % 4 != 0 || $m2_nf % 2 != 0} {
-    error "pierce_core: cap_units must be a multiple of 4 and m2_nf even"
+if {$cap_units % 2 != 0 || $cap_units < 2 || $m2_nf % 2 != 0} {
+    error "pierce_core: cap_units must be even and at least 2, and m2_nf even"
 }
 
 drc off
@@ -193,32 +193,39 @@ proc ring {kind x0 y0 x1 y1} {
 # C1 and C2 array
 puts "pierce_core: C1 and C2 array"
 
-# One unit cell for every position. Columns go dummy, A B B A ..., dummy, with A
-# on xout (C1) and B on xin (C2), so both have their centroid in the middle. Rows
-# go dummy, two active rows, a routing channel, dummy.
+# One unit cell for every position. Columns go dummy, A B B A, dummy, with A on
+# xout (C1) and B on xin (C2), so both have their centroid in the middle. Rows go
+# dummy, cap_units / 2 active rows, a routing channel, dummy.
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cu_0_0 w $cap_side l $cap_side
 set cap_cell [instance list celldef cu_0_0]
 select cell cu_0_0
 lassign [box values] ux0 uy0 uw uh
 select clear
-set px [expr {$uw + 0.34}]
+# Spread the columns to 62.7 um at least, the width that the transistor bands
+# above the array need
+set px [expr {max($uw + 0.34, (62.7 - $uw) / 5.0)}]
 set py [expr {$uh + 0.5}]
-set ncol [expr {$cap_units + 2}]
+set ncol 6
+set nrow [expr {$cap_units / 2 + 2}]
 set chan 4.3
-set rowy [list 0 $py [expr {2 * $py}] [expr {2 * $py + $uh + $chan}]]
+set rowy {}
+for {set row 0} {$row < $nrow - 1} {incr row} {
+    lappend rowy [expr {$row * $py}]
+}
+lappend rowy [expr {($nrow - 2) * $py + $uh + $chan}]
 set arr_w [expr {($ncol - 1) * $px + $uw}]
-set arr_top [expr {[lindex $rowy 3] + $uh}]
+set arr_top [expr {[lindex $rowy end] + $uh}]
 
-proc captype {col ncol row} {
-    if {$col == 0 || $col == $ncol - 1 || $row == 0 || $row == 3} {
+proc captype {col ncol row nrow} {
+    if {$col == 0 || $col == $ncol - 1 || $row == 0 || $row == $nrow - 1} {
         return dummy
     }
     expr {(($col - 1) % 4 == 0 || ($col - 1) % 4 == 3) ? "A" : "B"}
 }
 
 for {set col 0} {$col < $ncol} {incr col} {
-    for {set row 0} {$row < 4} {incr row} {
+    for {set row 0} {$row < $nrow} {incr row} {
         set x [expr {$col * $px}]
         set y [lindex $rowy $row]
         if {$col > 0 || $row > 0} {
@@ -227,7 +234,7 @@ for {set col 0} {$col < $ncol} {incr col} {
             identify cu_${col}_${row}
         }
         # tie dummy top plates to their bottom plates
-        if {[captype $col $ncol $row] eq "dummy"} {
+        if {[captype $col $ncol $row $nrow] eq "dummy"} {
             rect m4 [expr {$x + $cap_side - 0.5}] [expr {$y + 3}] [expr {$x + $uw - 0.1}] [expr {$y + 5}]
         }
     }
@@ -235,17 +242,17 @@ for {set col 0} {$col < $ncol} {incr col} {
 
 # Bottom plates: one metal3 sheet on vss, so that their capacitance to the substrate
 # loads neither xin nor xout; narrow bridges cross the channel
-rect m3 0 0 $arr_w [expr {2 * $py + $uh}]
-rect m3 0 [lindex $rowy 3] $arr_w $arr_top
+set r1 [lindex $rowy end-1]
+set yc [expr {$r1 + $uh}]
+rect m3 0 0 $arr_w $yc
+rect m3 0 [lindex $rowy end] $arr_w $arr_top
 for {set col 0} {$col < $ncol - 1} {incr col} {
     set x [expr {$col * $px + $uw}]
-    rect m3 $x [expr {2 * $py + $uh}] [expr {$x + 0.34}] [lindex $rowy 3]
+    rect m3 $x $yc [expr {$x + 0.34}] [lindex $rowy end]
 }
 
 # Top plates: each active column joined on metal4, A columns up to the xout track,
 # B columns up to vias onto the xin line in metal5
-set r1 [lindex $rowy 2]
-set yc [expr {$r1 + $uh}]
 set xa_min 1e9
 set xa_max -1e9
 set xb_min 1e9
@@ -254,8 +261,10 @@ for {set col 1} {$col < $ncol - 1} {incr col} {
     set x [expr {$col * $px}]
     set x0 [expr {$x + 1.5}]
     set x1 [expr {$x + $cap_side - 1.1}]
-    rect m4 $x0 [expr {$py + $cap_side - 0.5}] $x1 [expr {$r1 + 1}]
-    if {[captype $col $ncol 1] eq "A"} {
+    for {set row 1} {$row < $nrow - 2} {incr row} {
+        rect m4 $x0 [expr {[lindex $rowy $row] + $cap_side - 0.5}] $x1 [expr {[lindex $rowy $row + 1] + 1}]
+    }
+    if {[captype $col $ncol 1 $nrow] eq "A"} {
         rect m4 $x0 [expr {$r1 + $cap_side - 0.5}] $x1 [expr {$yc + 3.9}]
         set xa_min [expr {min($xa_min, $x0)}]
         set xa_max [expr {max($xa_max, $x1)}]

@@ -118,6 +118,11 @@ proc netlist::element {path line fields} {
                 }
             }
             dict set element count $multiplier
+
+            # a poly resistor of a fixed drawn width carries it in its model name
+            if {![dict exists $params w] && [regexp {_(\d+)p(\d+)$} $model -> whole fraction] && $kindName eq "res"} {
+                dict set params w $whole.$fraction
+            }
             foreach key {w l} {
                 if {![dict exists $params $key]} {
                     error "$path: $name has no $key: $line"

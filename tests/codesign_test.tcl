@@ -127,6 +127,8 @@ check "C1 units sum to the schematic's area" \
     {[near [dict get $sizes "c1 sky130_fd_pr__cap_mim_m3_1 area"] [dict get $referenceSizes "c1 sky130_fd_pr__cap_mim_m3_1 area"] 1e-9]}
 check "parasitic capacitors are read as others" \
     {[llength [lmap element [dict get $roles other] {expr {[dict get $element kind] eq "cap" ? 1 : [continue]}}]] == 4}
+check "Rg takes its 5.73 um width from its model name" \
+    {[near [dict get $sizes "rg sky130_fd_pr__res_high_po_5p73 width"] 5.73 1e-9]}
 check "the extraction matches the schematic" {![fails {netlist::compare_sizes $sizes $referenceSizes}]}
 check "the project's schematic netlist reads into every role" \
     {![fails {netlist::core_roles [netlist::cell [file join $cases .. .. build xschem pierce_core.spice] pierce_core]}]}

@@ -43,7 +43,7 @@ X39 xout ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=0.65 as=0.65 pd=5.8 ps=5.
 X40 vdd ib ib vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=0.65 as=0.65 pd=5.8 ps=5.8
 X41 xin vdd xout vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.65 as=0.65 pd=5.8 ps=5.8
 X42 xout vss xin vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.65 as=0.65 pd=5.8 ps=5.8
-X43 g g1 vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+X43 g g1 vss sky130_fd_pr__res_high_po_5p73 l=2.3
 X44 xout vss sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 X45 vss xin sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 X46 vdd ib sky130_fd_pr__cap_mim_m3_1 w=16 l=16
