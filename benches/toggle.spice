@@ -8,8 +8,8 @@ ascfbosc en toggle from steady oscillation
 
 * Start the resonator just below its steady amplitude, so that it settles within
 * 300 ns. The steady motional current rises with the corner's supply, from about
-* 11.7 mA at ss_cold to 16.5 mA at ff_hot, and the kick follows it.
-.param fbar_kick = {46 + 55 * (vdd - 1.62)}
+* 7.3 mA at ss_cold to 11.0 mA at ff_hot, and the kick follows it.
+.param fbar_kick = {57 + 80 * (vdd - 1.62)}
 
 * supply, then en low from 300 ns to 500 ns and test_en low through 50 ohm
 vdd vdd 0 {vdd}
@@ -31,7 +31,7 @@ cdiv8 div8 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 1u 0 10p
+tran 10p 900n 0 10p
 wrdata toggle.txt v(en) v(xdut.arm) v(xin) v(lo) v(osc_ok) i(v.xres.vmot)
 .endc
 .end

@@ -6,9 +6,9 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Ring frequency scattered by 30 ppm.** The FBAR ring-down read up to 30 ppm off its analytic frequency at a 1 ps step, with no trend in the step. The kick also rings the bond-wire and pad mode, which moves single zero crossings by a few picoseconds, and the frequency came from the first and last crossing alone. The frequency is now the slope of a least-squares line through every rising crossing, which agrees with the analytic value and the trapezoidal warp within 2 ppm.
 
-**Testmode refused at ss_cold.** The window started 600 ns after the 30% initial condition, and at ss_cold the envelope still moved 1.75% in the last 100 ns, so the bench printed no count. The start pulse now comes at 800 ns.
+**Testmode refused at ss_cold.** The window started 600 ns after the 30% initial condition, and at ss_cold the envelope still moved 1.75% in the last 100 ns, so the bench printed no count. The start pulse now comes at 800 ns. The smaller core later started with a growth time constant near 36 ns, its envelope moved less than 0.2% in 100 ns by 600 ns at every corner (steady bench, extracted core), and the pulse moved back to 600 ns.
 
-**Toggle deck refused at ss_cold.** Started at about 80% of the steady motional current, the envelope still moved 1.23% in the 100 ns before en fell at 400 ns, so the deck printed nothing. The kick now follows the corner's supply and starts the resonator at about 97% of its steady amplitude, and en falls at 300 ns. A start so close to steady shows no growth, so the toggle script asks only for a settled envelope. A resonator that only rings down moves more than 30% in 100 ns and still prints no figure.
+**Toggle deck refused at ss_cold.** Started at about 80% of the steady motional current, the envelope still moved 1.23% in the 100 ns before en fell at 400 ns, so the deck printed nothing. The kick now follows the corner's supply and starts the resonator at about 97% of its steady amplitude, and en falls at 300 ns. A start so close to steady shows no growth, so the toggle script asks only for a settled envelope. A resonator that only rings down moves more than 30% in 100 ns and still prints no figure. After the membrane area fell to 0.25, Cx halved and the same kick started the resonator near 79% of its amplitude at ss_cold, and the deck refused again (1.22% in the last 100 ns, extracted core). The kick was scaled to the new Cx.
 
 **No growth time constant at ss_cold.** With the buffer's load at 3.2 kOhm, startup printed no tau_ns at ss_cold. The envelope finds cycles by crossings of the window's mean level, and that mean was taken over samples. ngspice crowds its steps into one half of the large steady cycles, so the sample mean of the motional current sat at -16 uA, out of reach of every cycle in the growth window. The level is now the mean over time, by the trapezoidal rule, which is -0.3 uA in the same run.
 
@@ -103,3 +103,8 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 **Metal and MIM spacing.** The xout track is wider than 3 um and needs 0.4 um to other metal4, and the two Cdec units were drawn with their MIM layers 0.8 um apart against 0.84 um. The track and the Cdec units were moved apart.
 
 **Extraction costs about 10% of the loop gain.** On the core alone at tt, `signoff sim signoff/pierce_core.toml loopgain --corner tt` reads 3.65 on the extracted layout against 4.02 on the schematic. Removing the extracted capacitors one pair at a time shows where it goes: g1 to xout (1.6 fF, 3%), g1 to vss (6 fF, 3%), ib to xout (22 fF, 2%) and about 140 fF from xout and xin to the supplies (3%). Most of it lies between gate poly and the source and drain contacts inside M1 and M2, so no wiring change removes it, and narrowing M1's buses won 0.4%. The core alone keeps a margin of 21% at every corner. In the whole IP, the loopgain bench of signoff/ascfbosc.toml with pierce_core's layout key added reads 3.21 at ss_cold and 2.87 in its worst of 30 mismatch samples (5 samples under 3), so the core's sizes need about 6% more loop gain before that key is added. A larger Cdec would also shrink the ib to xout term, which M2 turns into a loss at xout.
+
+**Array narrower than the transistor bands.** With C1 and C2 at two units of 5.9 um, the capacitor array shrank from 62.7 um to 48.3 um, and the substrate and n-well rings, which take the array's width, no longer held the M2 row and the enable devices, so LVS found xin shorted to en. The array's columns are now spread to at least 62.7 um.
+
+**Co-design refused the drawn gate resistor.** The extracted core names Rg as res_high_po_5p73 with no w, because that model carries its 5.73 um width in its name and wraps res_high_po in an instance x0. The netlist reader now takes the width from such a name, and the operating-point probes reach the inner instance.
+
