@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png sim tests signoff test clean
+.PHONY: all netlists layout layout-png sim crossings tests signoff test clean
 
 all: netlists logic
 
@@ -42,6 +42,16 @@ layout-png: build/layout/pierce_core.gds
 # Run the start-up bench at the typical corner
 sim: netlists logic
 	signoff sim signoff/ascfbosc.toml startup --corner tt
+
+# Run each block's shortest bench, and the start-up, at the crossings of the
+# corner ranges; these runs stay outside CI
+CROSSING_BENCHES := bias_start bias_loop loopgain buffer_ac detector prescaler codesign startup
+CROSSING_CORNERS := ss_cold_lv,ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
+
+crossings: netlists logic layout
+	@mkdir -p build/crossings
+	signoff sim crossings/ascfbosc_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 --out build/crossings/runs 2>&1 | tee build/crossings/crossings.log
 
 # Run the project's own tests
 tests: netlists logic

@@ -191,3 +191,100 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        signoff/ascfbosc.toml buffer_ac --corner ss_cold`, and likewise at
        tt and ff_hot, schematic). Row function: lo 20 ns after osc_ok is
        894 mV at ss_cold in the startup bench.
+
+Crossings
+---------
+
+Each block's shortest bench, and the start-up of the whole IP, was run once
+at the crossings of the specification's ranges with `make crossings`, which
+runs `signoff sim crossings/ascfbosc_crossings.toml` with no mismatch
+samples. These runs are outside CI. The pierce_core figures come from its
+extracted layout, and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 8 10
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_lv
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_cold_hv
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+The table gives the worst figure over the five crossings and where it lies.
+The buffer's target is I RL of at least 0.4 V with the gain at 1.92 GHz
+within 20% of its tt value of 2.20 (1.76 to 2.64). The prescaler must divide
+a 2 GHz carrier by 8 and stop with test_en low. Every figure was met, so no
+crossing needed a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 8
+
+   * - Bench
+     - Figure and limit
+     - Worst over the crossings
+     - Status
+   * - startup
+     - lo 20 ns after osc_ok, at least 600 mV; tau at most 250 ns; one
+       osc_ok edge
+     - 1034 mV at ss_cold_lv; 45.3 ns at ss_cold_hv; one edge at all five
+     - met
+   * - loopgain
+     - loop gain at least 3; parasitic gain at most 0.5
+     - 4.08 at ff_hot_rc_high; 0.29 at ss_cold_rc_low
+     - met
+   * - bias_start
+     - start at most 500 ns; ramp ratio at least 0.9; t90 at most 100 ns
+     - 224 ns at ss_cold_lv; 1.00 at every crossing; 67.5 ns at ss_cold_lv
+     - met
+   * - bias_loop
+     - positive-feedback gain at most 0.7
+     - 0.633 at ff_hot_lv
+     - met
+   * - codesign
+     - critical gm within 25% of simulation
+     - 2.7% at ff_hot_rc_high
+     - met
+   * - buffer_ac
+     - I RL at least 0.4 V; gain 1.76 to 2.64
+     - 0.687 V at ss_cold_lv; gain 2.12 at ff_hot_lv to 2.37 at
+       ss_cold_rc_low
+     - met
+   * - prescaler
+     - divides 2 GHz by 8, stops with test_en low
+     - ratio_ok 1 and stopped 1 at all five, 250 MHz out of 2 GHz
+     - met
+   * - detector
+     - one osc_ok edge on the ramp, none on the DC step
+     - one edge and no false trip at all five; threshold 124 mV
+       (ss_cold_hv) to 165 mV (ff_hot_lv)
+     - met
+
+The project row loopgain_gm, held at tt alone, read 21.7% to 35.5% at the
+crossings, as it does at the locked corners.
