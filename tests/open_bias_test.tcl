@@ -19,7 +19,7 @@ proc result {ok message} {
 set copy [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] open_bias_[pid]]
 file delete -force $copy
 file mkdir $copy
-foreach item {Makefile mk xschem spice model benches rtl signoff} {
+foreach item {Makefile mk xschem spice model benches rtl signoff layout} {
     file copy [file join $root $item] [file join $copy $item]
 }
 puts "copy in $copy"
@@ -28,7 +28,7 @@ if {[catch {exec patch -p1 -d $copy -i [file join $root tests cases open_ib_core
     puts "0 passed, 1 failed"
     exit 1
 }
-if {[catch {exec make -C $copy netlists logic 2>@1} message]} {
+if {[catch {exec make -C $copy netlists logic layout 2>@1} message]} {
     puts "FAIL  the copy does not build: $message"
     puts "0 passed, 1 failed"
     exit 1

@@ -34,17 +34,17 @@ xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FB
 | Cell | Source | Contents |
 |---|---|---|
 | bias_cgm | xschem/bias_cgm.sch | beta multiplier on res_high_po, start-up, fast-start pulse, arm delay, sinks ib_core, ib_det, ib_cmp and ib_buf |
-| pierce_core | xschem/pierce_core.sch | M1, M2 source, M3 mirror, triode feedback bias, C1 and C2 in cap_mim_m3_1 |
+| pierce_core | xschem/pierce_core.sch, layout/pierce_core.tcl | M1, M2 source, M3 mirror, triode feedback bias, C1 and C2 in cap_mim_m3_1, drawn in Magic |
 | lo_buffer | xschem/lo_buffer.sch | common source, AC-coupled from xin, biased by a replica from ib_buf, with a poly load |
 | lo_squarer | xschem/lo_squarer.sch | AC-coupled self-biased inverter, gated by test_en |
 | tspc_div2 | xschem/tspc_div2.sch | one TSPC toggle stage |
 | peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference, emptied while en is low |
 | comparator | xschem/comparator.sch | continuous-time comparator with hysteresis, output gated by en and arm |
 | prescaler_div8 | spice/prescaler_div8.spice | squarer and three tspc_div2 |
-| ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads |
+| ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks |
 | freq_counter | rtl/freq_counter.sv | window counter |
 
-The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled buffer and detector, and at 413 uA xin sits 48 mV lower at tt. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 is an ideal capacitor, so the simulated rows see no capacitor loss. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (5.21 against 6.91 at tt), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.
+The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled peak detector, and at 413 uA xin sits 48 mV lower at tt. Whole-IP power at tt is 2.70 mW at 729 uA, inside its 3.0 mW budget. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 model carries only the series resistance of its metal and vias (a Q of several thousand at 1.9 GHz) and no bottom-plate parasitic, so the simulated rows see almost no capacitor loss, and the extraction adds the plates' wiring. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (4.72 against 6.05 at tt on the extracted core), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.
 
 ## Results
 
