@@ -31,7 +31,8 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        loopgain --corner CORNER -j 2`, schematic). Run without arguments,
        model/codesign.tcl prints gm1 over the critical gm in the worst case
        (with 20 fF of wiring on each node), 5.48 for the drawn core, a
-       margin of 1.61 on 3.4.
+       margin of 1.61 on 3.4. With the extracted core in every bench the
+       worst sample is 4.18 at ss_cold (`bash .ci/run` at commit 416ad1a).
    * - 2
      - A negative-resistance ratio at the motional branch ignores losses at
        the drain. With ro1 and ro2 at 2.7 kOhm a design that reads 3.0 has
@@ -47,7 +48,9 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        Project row loopgain_gm is missed at 32.2% (tt): the double-injection
        return ratio reads 24% below gm1 over the critical gm, because M1's
        gate-drain capacitance returns the xout swing into the break. The
-       bench thus reads low, never high. Listed in signoff/pending.
+       bench thus reads low, never high. On the extracted core the row reads
+       28.2% and codesign_gm 1.2% to 2.1% (`bash .ci/run` at commit
+       416ad1a). Listed in signoff/pending.
    * - 3
      - The trapezoidal rule shifts the resonance by -(w h)^2/12, about
        -1200 ppm at a 10 ps step. Two runs at different supplies take
@@ -157,7 +160,9 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        tied to a supply that ramps to 1.62 V in 1 us at ss_cold, the core
        started, osc_ok rose once, 1258 ns after en crossed half the supply,
        and lo was 898 mV 20 ns later (`signoff sim signoff/ascfbosc.toml
-       supply_ramp --corner ss_cold`, schematic).
+       supply_ramp --corner ss_cold`, schematic) On the extracted core the toggle at
+       ss_cold reads osc_ok 0.78 ns after arm and lo at 1046 mV (`bash
+       .ci/run` at commit 416ad1a).
    * - 12
      - The co-design check breaks on the extracted core. signoff's extracted
        netlist is flat, with one device a finger and new names, so a check
@@ -172,8 +177,19 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        and must fail on tests/cases/pierce_core_garbled.spice. With
        pierce_core replaced by that case in the codesign bench's netlist at
        tt, the check read all 58 elements and a critical gm 1.2% from
-       simulation. It has not run on a drawn layout, which does not exist
-       yet.
+       simulation. On the drawn layout, which every bench now reads, the
+       check finds M1 in 10 fingers and M2 in 30 and reads a critical gm
+       1.2% to 2.1% from simulation at the three corners (row codesign_gm,
+       `bash .ci/run` at commit 416ad1a).
+   * - 13
+     - A model fault planted in pierce_core's schematic is never simulated
+       once the core has its layout key, because every bench then reads the
+       extraction.
+     - high
+     - The model fault will be planted in a cell that stays schematic
+       (bias_cgm, lo_buffer or peak_detector).
+     - Not built yet: the real-number model and its fault are listed in
+       signoff/pending (model, fault-model).
    * - 14
      - A buffer current within 20% of tt cannot be held from bias_cgm,
        whose currents are 0.68 of tt at ss_cold and 1.44 at ff_hot. The
@@ -190,15 +206,33 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        gain at 1.92 GHz is 2.20, 2.22 and 2.37 (`signoff sim
        signoff/ascfbosc.toml buffer_ac --corner ss_cold`, and likewise at
        tt and ff_hot, schematic). Row function: lo 20 ns after osc_ok is
-       894 mV at ss_cold in the startup bench.
+       894 mV at ss_cold in the startup bench on the schematic, and 1034 mV
+       with the later core, extracted (`bash .ci/run` at commit 416ad1a).
+   * - 15
+     - CI was already past its time budget, and the extracted core, the
+       toggle row and the drawn core's configuration add more. The four
+       whole-IP transients took 176 s to 444 s a corner on the schematic,
+       and the extracted core makes each time step about twice as slow.
+     - medium
+     - The crossings stay outside CI (`make crossings`). The toggle row runs
+       at ss_cold alone from a settled state. testmode raises test_en 100 ns
+       before its window, opens the window at 600 ns once the envelope has
+       settled, and stops at done. The start-up runs for 800 ns, steady and
+       pushing for 700 ns, and the open-bias test for 400 ns.
+     - `bash .ci/run` on a clean clone at commit 416ad1a took 28 minutes
+       57 seconds on 8 cores, with the core extracted. The README's run-time
+       table comes from that run.
 
 Crossings
 ---------
 
 Each block's shortest bench, and the start-up of the whole IP, was run once
-at the crossings of the specification's ranges with `make crossings`, which
-runs `signoff sim crossings/ascfbosc_crossings.toml` with no mismatch
-samples. These runs are outside CI. The pierce_core figures come from its
+at the crossings of the specification's ranges, on the design of commit
+1b1e7f8, with the command that `make crossings` runs: `signoff sim
+crossings/ascfbosc_crossings.toml bias_start bias_loop loopgain buffer_ac
+detector prescaler codesign startup --corner
+ss_cold_lv,ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`.
+These runs are outside CI. The pierce_core figures come from its
 extracted layout, and every other block from its schematic.
 
 .. list-table::

@@ -48,23 +48,23 @@ The co-design script model/codesign.tcl implements the total drain loading of Ot
 
 ## Results
 
-The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `make test` at commit 6391e9b on 2026-12-22. Every figure comes from the schematics, with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). No block is drawn yet, and the real-number model, the logic bench and the flow are not built, so their rows are not measured. The rows that are not met stand in signoff/pending with their reasons.
+The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 416ad1a on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The real-number model, the logic bench and the flow are not built, so their rows are not measured. The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 805.72 | mV | tt | 805.72 | 805.72 | met on the schematic |
-| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 516.94 | mV | ss_cold | 516.94 | 1153.6 | missed on the schematic |
-| envelope growth time constant, measured within 400 ns of enable | at most 250 | 70.111 | ns | ss_cold | 46.145 | 70.111 | met on the schematic |
-| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 3.5915 |  | ss_cold | 3.5915 | 4.3737 | met on the schematic |
-| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 3.1472 |  | ss_cold sample 4 | 3.1472 | 4.5136 | met on the schematic |
-| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 495.88 | mV | ss_cold | 495.88 | 746.83 | met on the schematic |
-| whole-IP power with every block running | at most 3.5 | 2.7367 | mW | tt | 2.7367 | 2.7367 | met on the schematic |
-| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 37.491 | ppm/V | ff_hot | 20.673 | 37.491 | met on the schematic |
-| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.601 | counts | tt | 0.387 | 0.601 | met on the schematic |
-| enable to core bias current within 10% of its settled value | at most 500 | 74.64 | ns | ff_hot | 55.89 | 74.64 | met on the schematic |
-| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64192 |  | ff_hot | 0.58416 | 0.64192 | met on the schematic |
-| critical gm of the drain-loading equation against simulation | at most 25 | 4.958 | % | ff_hot | 0.408 | 4.958 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | mV | tt | 1195.4 | 1195.4 | met |
+| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | mV | ss_cold | 1034.4 | 1359 | met |
+| envelope growth time constant, measured within 400 ns of enable | at most 250 | 36.478 | ns | ss_cold | 31.98 | 36.478 | met |
+| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 |  | ss_cold | 4.4124 | 5.0248 | met |
+| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 |  | ss_cold sample 4 | 4.1833 | 5.1003 | met |
+| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | mV | ss_cold | 533.15 | 812.16 | met |
+| whole-IP power with every block running | at most 3.5 | 2.6991 | mW | tt | 2.6991 | 2.6991 | met |
+| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 57.321 | ppm/V | ss_cold | 30.513 | 57.321 | met |
+| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.626 | counts | tt | 0.37 | 0.626 | met |
+| enable to core bias current within 10% of its settled value | at most 500 | 223.66 | ns | ss_cold | 188.05 | 223.66 | met |
+| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1.0001 | met |
+| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64369 |  | ff_hot | 0.58172 | 0.64369 | met |
+| critical gm of the drain-loading equation against simulation | at most 25 | 2.101 | % | ff_hot | 1.221 | 2.101 | met |
 | model: enable to 90% of final amplitude | at most 5 |  | us |  |  |  | not measured |
 | model growth time constant against the transistors | at most 20 |  | % |  |  |  | not measured |
 | phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
@@ -74,37 +74,65 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| return ratio against gm1 over the co-design's critical gm | at most 5 | 4.094 | % | tt | 4.094 | 4.094 | met on the schematic |
-| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.41737 |  | ff_hot | 0.26528 | 0.41737 | met on the schematic |
-| rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| enable to 90% of the core current | at most 100 | 55.89 | ns | ss_cold | 17.99 | 55.89 | met on the schematic |
+| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | % | tt | 28.197 | 28.197 | missed |
+| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.27549 |  | ff_hot | 0.151 | 0.27549 | met |
+| rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
+| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | ns | ss_cold | 0.77913 | 0.77913 | met |
+| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | mV | ss_cold | 1046.4 | 1046.4 | met |
+| enable to 90% of the core current | at most 100 | 67.48 | ns | ss_cold | 26.53 | 67.48 | met |
 
-At tt the oscillator runs at 1.9185 GHz in the startup bench, between the resonator's series resonance (1.900 GHz) and its parallel resonance (1.939 GHz). Note that this figure includes the trapezoidal rule's warp of about -1200 ppm at the 10 ps step, so the physical frequency is near 1.921 GHz. osc_ok rises once, 600 ns after en, and the window count is 39 against a predicted 38.40.
+The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
+
+The table below sets the schematic core beside the extracted one. The extracted figures come from the run above. The schematic figures come from `signoff sim signoff/ascfbosc.toml loopgain steady startup --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit 95d69c1, whose benches are those of the run above. f_osc is the steady bench's, with the trapezoidal warp of about -1200 ppm at the 10 ps step, and swing is the smaller node's, zero to peak.
+
+| Figure | Core | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| loop gain | schematic | 5.15 | 4.88 | 5.38 |
+| loop gain | extracted | 4.72 | 4.41 | 5.02 |
+| f_osc (GHz) | schematic | 1.91890 | 1.91860 | 1.91950 |
+| f_osc (GHz) | extracted | 1.91730 | 1.91749 | 1.91810 |
+| swing (mV) | schematic | 746 | 615 | 886 |
+| swing (mV) | extracted | 660 | 533 | 812 |
+| growth tau (ns) | schematic | 33.1 | 32.9 | 28.9 |
+| growth tau (ns) | extracted | 35.9 | 36.5 | 32.0 |
+
+The extraction costs 7% to 10% of the loop gain and 8% to 13% of the swing. Most of it is capacitance between gate poly and the source and drain contacts inside M1 and M2 (doc/design_notes.md, Layout). The extracted core runs about 830 ppm lower at tt, because its wiring adds to C1 and C2. osc_ok rises once, 303 ns after en at tt, and in test mode the window count is 39 against a predicted 38.37. The test-mode bench reads 1.91869 GHz at tt, above the steady bench, because the counter's events cut the integrator's steps and with them the warp. The count is predicted from the frequency of the same run.
+
+Power at ff_hot is 4.01 mW in the same run. The power row is held at tt, where the specification states it.
+
+## Layout
+
+layout/pierce_core.tcl draws pierce_core in Magic with the kit's device generators, and `make layout` writes build/layout/pierce_core.gds. M1 has 10 fingers with the gate contacted at both ends. M2's 30 fingers sit in two halves around M3, with dummies beside M3 and at both ends of the row. C1 and C2 are two units each of one 5.9 um MIM cell, placed A B B A in one row inside a ring of dummy units, and their bottom plates are one metal3 sheet on vss, so that the plates' capacitance to the substrate loads neither xin nor xout. A substrate ring holds the NMOS devices and an n-well ring the PMOS row. Every port is labelled on metal at the cell's edge, and M1's gate net g1 is labelled for the co-design check. `make layout-png` draws doc/pierce_core_layout.png.
+
+![pierce_core layout](doc/pierce_core_layout.png)
 
 ## Using the project
 
-You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. The project does not contain signoff and cannot run without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen and KLayout), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. The project does not contain signoff and cannot run without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the counter, then runs the startup bench at tt and prints its figures |
-| `make test` | builds everything, runs the tests in tests/, prints signoff/pending and runs `signoff run signoff/ascfbosc.toml` |
+| `make layout` | draws pierce_core into build/layout |
+| `make test` | builds everything, runs the tests in tests/, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make crossings` | runs each block's shortest bench and the start-up at the crossings of the corner ranges (outside CI, recorded in doc/design_review.rst) |
 
 `bash .ci/run` installs the Debian packages it needs, checks the tools and runs `make test`.
 
 ## Run time
 
-Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times of the tt runs in the same `make test` run, on 8 cores with other runs beside them.
+Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit 416ad1a on a clean clone, on 8 cores with other runs beside them. The whole-IP benches read the extracted core, whose 40 transistor fingers make each time step about twice as slow as the schematic's.
 
-| Bench | Rows | Time at tt |
-|---|---|---|
-| startup | function_tt, function, envelope_tau, ok_once | 181 s |
-| steady | swing, power | 138 s |
-| pushing | pushing | 262 s |
-| testmode | test_count | 289 s |
-| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 2 s |
-| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 1 s |
-| bias_loop | bias_stability | 1 s |
-| codesign | codesign_gm, loopgain_gm | 3 s |
+| Bench | Rows | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pushing | pushing | 910 s | 1127 s | 1035 s |
+| testmode | test_count | 788 s | 984 s | 904 s |
+| steady | swing, power | 475 s | 425 s | 751 s |
+| startup | function_tt, function, envelope_tau, ok_once | 379 s | 378 s | 479 s |
+| toggle | toggle_order, toggle_function | | 399 s | |
+| codesign | codesign_gm, loopgain_gm | 29 s | 30 s | 31 s |
+| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 12 s | 9 s | 10 s |
+| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 5 s | 5 s | 9 s |
+| bias_loop | bias_stability | 1 s | 1 s | 0 s |
 
-The spec check of that run took 554 s, and the whole `make test` about 15 minutes.
+The spec check of signoff/ascfbosc.toml took 1487 s, the whole of signoff/pierce_core.toml about 15 s, the build and tests about 4 minutes, and the whole `bash .ci/run` 28 minutes 57 seconds.
