@@ -246,6 +246,17 @@ proc measure::steady_amplitude {envelope span} {
     return $finalAmplitude
 }
 
+# Peak-to-peak of the carrier over 1 ns, 20 ns after the detector asserts
+proc measure::carrier_pp {times values detect} {
+    set from [expr {$detect + 20e-9}]
+    set to [expr {$from + 1e-9}]
+    if {$to > [lindex $times end]} {
+        error "the run ends before the carrier can be measured"
+    }
+    lassign [window $times $values $from $to] - carrier
+    return [expr {[worst max $carrier] - [worst min $carrier]}]
+}
+
 # Worst of a set of figures: the smallest or the largest
 proc measure::worst {kind values} {
     if {[llength $values] == 0} {

@@ -58,11 +58,8 @@ set xinEnvelope [measure::envelope $times $xin $enable $end]
 measure::figure xin_at_ok_mv [expr {[measure::envelope_at $xinEnvelope $detect] * 1e3}]
 
 # Carrier swing 20 ns after the detector asserts
-set from [expr {$detect + 20e-9}]
-set to [expr {$from + 1e-9}]
-if {$to > $end} {
-    puts "the run ends before the carrier can be measured"
+if {[catch {measure::carrier_pp $times [measure::column $table v(lo)] $detect} lo]} {
+    puts $lo
     exit 0
 }
-lassign [measure::window $times [measure::column $table v(lo)] $from $to] - lo
-measure::figure lo_pp_mv [expr {([measure::worst max $lo] - [measure::worst min $lo]) * 1e3}]
+measure::figure lo_pp_mv [expr {$lo * 1e3}]

@@ -129,6 +129,21 @@ for {set index 0} {$index < 200} {incr index} {
 check_error "ring-down refused" {measure::steady_amplitude $ringdown 100e-9} "*did not grow*"
 check_error "still growing refused" {measure::steady_amplitude $rising 100e-9} "*still moves*"
 
+puts "carrier 20 ns after the detector"
+set carrierTimes {}
+set carrierValues {}
+for {set index 0} {$index <= 20000} {incr index} {
+    set time [expr {$index * 5e-12}]
+    set amplitude [expr {$time < 60e-9 ? 0.2 : 0.5}]
+    lappend carrierTimes $time
+    lappend carrierValues [expr {0.9 + $amplitude * sin(2 * acos(-1) * 1.92e9 * $time)}]
+}
+check "1.0 V peak to peak at 20 ns after a detect at 40 ns" \
+    {abs([measure::carrier_pp $carrierTimes $carrierValues 40e-9] - 1.0) < 0.01}
+check "0.4 V peak to peak at 20 ns after a detect at 35 ns" \
+    {abs([measure::carrier_pp $carrierTimes $carrierValues 35e-9] - 0.4) < 0.01}
+check_error "a run that ends first" {measure::carrier_pp $carrierTimes $carrierValues 85e-9} "*run ends before*"
+
 puts "worst of, in both orders"
 check "min of 0.2 0.3" {[measure::worst min {0.2 0.3}] == 0.2}
 check "min of 0.3 0.2" {[measure::worst min {0.3 0.2}] == 0.2}

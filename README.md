@@ -44,11 +44,11 @@ xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FB
 | ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks |
 | freq_counter | rtl/freq_counter.sv | window counter |
 
-The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled peak detector, and at 413 uA xin sits 48 mV lower at tt. Whole-IP power at tt is 2.70 mW at 729 uA, inside its 3.0 mW budget. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 model carries only the series resistance of its metal and vias (a Q of several thousand at 1.9 GHz) and no bottom-plate parasitic, so the simulated rows see almost no capacitor loss, and the extraction adds the plates' wiring. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (4.72 against 6.05 at tt on the extracted core), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.
+The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled peak detector, and at 413 uA xin sits 48 mV lower at tt. Whole-IP power at tt is 2.70 mW at 729 uA in the run of the results below, inside its 3.0 mW budget. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 model carries only the series resistance of its metal and vias (a Q of several thousand at 1.9 GHz) and no bottom-plate parasitic, so the simulated rows see almost no capacitor loss, and the extraction adds the plates' wiring. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (4.72 against 6.05 at tt on the extracted core), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.
 
 ## Results
 
-The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 416ad1a on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The real-number model, the logic bench and the flow are not built, so their rows are not measured. The rows that are not met stand in signoff/pending with their reasons.
+The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 416ad1a on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The real-number model, the logic bench and the flow are not built, so their rows are not measured. The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
