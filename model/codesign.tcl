@@ -384,10 +384,7 @@ proc codesign::probe_lines {element path key} {
             lappend lines "echo \"showmod $key\"" "showmod m.$path.$name.m$model : rsh"
         }
         res {
-            # a fixed-width model wraps the plain one in its instance x0
-            if {[regexp {_\d+p\d+$} $model]} {
-                set name $name.x0
-            }
+            set name $name[dict get $element inner]
             foreach part {rhead rbody} {
                 lappend lines "let probe = @r.$path.$name.$part\[resistance\]" \
                     "echo \"${key}_$part = \$&probe\""

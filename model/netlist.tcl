@@ -119,9 +119,14 @@ proc netlist::element {path line fields} {
             }
             dict set element count $multiplier
 
-            # a poly resistor of a fixed drawn width carries it in its model name
-            if {![dict exists $params w] && [regexp {_(\d+)p(\d+)$} $model -> whole fraction] && $kindName eq "res"} {
-                dict set params w $whole.$fraction
+            # a poly resistor of a fixed drawn width carries it in its model
+            # name, and the kit wraps the plain model in its instance x0
+            dict set element inner ""
+            if {$kindName eq "res" && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+                dict set element inner .x0
+                if {![dict exists $params w]} {
+                    dict set params w $whole.$fraction
+                }
             }
             foreach key {w l} {
                 if {![dict exists $params $key]} {

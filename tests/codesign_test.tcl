@@ -129,6 +129,8 @@ check "parasitic capacitors are read as others" \
     {[llength [lmap element [dict get $roles other] {expr {[dict get $element kind] eq "cap" ? 1 : [continue]}}]] == 4}
 check "Rg takes its 5.73 um width from its model name" \
     {[near [dict get $sizes "rg sky130_fd_pr__res_high_po_5p73 width"] 5.73 1e-9]}
+check "Rg is reached through the kit's inner instance x0" \
+    {[dict get [lindex [dict get $roles rg] 0] inner] eq ".x0"}
 check "the extraction matches the schematic" {![fails {netlist::compare_sizes $sizes $referenceSizes}]}
 check "the project's schematic netlist reads into every role" \
     {![fails {netlist::core_roles [netlist::cell [file join $cases .. .. build xschem pierce_core.spice] pierce_core]}]}
