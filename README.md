@@ -135,4 +135,4 @@ Each bench is one single-threaded ngspice run (or one command) for each corner a
 | bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 5 s | 5 s | 9 s |
 | bias_loop | bias_stability | 1 s | 1 s | 0 s |
 
-The spec check of signoff/ascfbosc.toml took 1487 s, the whole of signoff/pierce_core.toml about 15 s, the build and tests about 4 minutes, and the whole `bash .ci/run` 28 minutes 57 seconds.
+The spec check of signoff/ascfbosc.toml took 1487 s, the whole of signoff/pierce_core.toml about 15 s, the build and tests about 4 minutes, and the whole `bash .ci/run` 28 minutes 57 seconds. Later clean-clone runs of the same benches, at commits bde8e50 and 30676bf, took 28 minutes 23 seconds and 31 minutes 55 seconds, so the whole run sits near its 30-minute aim.
