@@ -50,7 +50,9 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        gate-drain capacitance returns the xout swing into the break. The
        bench thus reads low, never high. On the extracted core the row reads
        28.2% and codesign_gm 1.2% to 2.1% (`bash .ci/run` at commit
-       416ad1a). Listed in signoff/pending.
+       416ad1a). Three changes to M1 and Rg on the schematic (design notes,
+       loopgain_gm out of reach) reach 4.7% only where the loop gain falls
+       to 3.61, so the row stays unmet in signoff/pending with its records.
    * - 3
      - The trapezoidal rule shifts the resonance by -(w h)^2/12, about
        -1200 ppm at a 10 ps step. Two runs at different supplies take

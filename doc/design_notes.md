@@ -44,6 +44,22 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Double injection reads below gm1 RL C1/C2.** The loopgain return ratio at the g to xin break is 5.22 at tt, while gm1 over the critical gm is 6.90. M1's gate-drain capacitance returns the xout swing into the break through Rg. In a one-off linear calculation outside the project, with M1's gate network, the shunts at xin and xout and the resonator solved for the bench's two injections, the two agreed exactly once Cgd was set to zero, and both gave the same critical gm. The bench therefore reads the loop gain low, by 24% at this RL, which is on the safe side for loop_gain, and the project row loopgain_gm is missed.
 
+**loopgain_gm out of reach.** Three design changes were tried on a copy of pierce_core's schematic netlist, each read by `signoff sim signoff/ascfbosc.toml codesign loopgain --corner tt --schematic --samples 0` at commit 8961f14. The three added-gm runs of the codesign deck fit T = gm H / (1 + gm K) with K near 51 ohm at tt, so the local loop from xout through Cgd into M1's gate, which the g to xin break does not open, lowers the return ratio by the factor 1 + gm1 K, about 1.37. The row moves only with M1's gate-drain capacitance against its gm.
+
+| Change | loopgain_gm | Loop gain | 12 GHz mode |
+|---|---|---|---|
+| drawn sizes (M1 45 um, Rg L 2.3 um) | 31.9% | 5.15 | 0.22 |
+| Rg L 0.5 um | 38.7% | 5.72 | 0.51 |
+| Rg L 4.6 um | 25.9% | 4.48 | 0.11 |
+| M1 30 um | 22.8% | 5.50 | 0.36 |
+| M1 20 um | 13.8% | 5.17 | 0.51 |
+| M1 12 um | 6.6% | 4.21 | 0.63 |
+| M1 12 um, Rg L 4.6 um | 6.3% | 4.10 | 0.43 |
+| M1 10 um, Rg L 6 um | 4.7% | 3.61 | 0.37 |
+| C2 of 3 units | 28.3% | 5.06 | 0.24 |
+
+Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at tt, which the extraction's 7% to 10% and ss_cold's 6% bring near 3 before mismatch. Raising gm1 back at that width needs about twice the core current, which puts whole-IP power near 4 mW at tt against the 3.5 mW row. The drawn sizes stay, and the row stays unmet at 28.2% (extracted core, tt), with these attempts in its out_of_reach records.
+
 **Sweep's current not adopted.** The co-design sweep chooses area 0.25, two 73 fF units for each of C1 and C2, 75 kOhm and 413 uA, and the drawn core takes all but the current. At 413 uA (M2 narrowed to 136 um in a copy of the loopgain deck) the bench read 4.47 at tt and 4.11 at ss_cold, but xin's DC level fell by 48 mV at tt and 37 mV at ss_cold. That level biases the DC-coupled buffer and detector, which are sized for M1's present current density, so the core stays at 729 uA.
 
 **M2 read as reversed.** ngspice reports vds of a PMOS with its sign adjusted, positive in normal operation, so the device model first swapped M2's drain and source and read ro2 as 170 ohm. Forward operation is now vds at or above zero for both types.
