@@ -40,7 +40,7 @@ cdiv8_h div8_h 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 700n 0 10p
+tran 10p 600n 0 10p
 wrdata pushing.txt v(xin_l) v(xin_h) i(v.xres_l.vmot) i(v.xres_h.vmot)
 .endc
 .end

@@ -29,7 +29,7 @@ cdiv8 div8 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 700n 0 10p
+tran 10p 600n 0 10p
 wrdata steady.txt v(xin) v(xout) i(vdd) i(v.xres.vmot)
 .endc
 .end
