@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png sim crossings tests signoff test clean
+.PHONY: all netlists layout layout-png sim crossings tests model-test signoff test clean
 
 all: netlists logic
 
@@ -56,6 +56,10 @@ crossings: netlists logic layout
 # Run the project's own tests
 tests: netlists logic
 	tclsh tests/run_all.tcl
+
+# Test the model bench's measurements and the model in Icarus
+model-test:
+	tclsh tests/model_test.tcl
 
 # Run the whole sign-off on every configuration, with the pending list first
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -12,7 +12,7 @@ module ascfbosc_rnm (
 );
 
     localparam real PI = 3.141592653589793;
-    localparam int  PARAMETERS = 20;
+    localparam int  PARAMETERS = 22;
 
     // parameters, read from +params=FILE at time zero
     real time_step_ns;
@@ -21,6 +21,7 @@ module ascfbosc_rnm (
     real loop_gain;
     real loaded_q;
     real steady_amplitude_v;
+    real compression_exponent;
     real noise_amplitude_v;
     real fbar_fs_hz;
     real fbar_cx_f;
@@ -30,6 +31,7 @@ module ascfbosc_rnm (
     real c1_other_f;
     real c2_mim_f;
     real c2_other_f;
+    real c_across_f;
     real c1_tolerance;
     real c2_tolerance;
     real threshold_v;
@@ -63,20 +65,22 @@ module ascfbosc_rnm (
         if (name == "loop_gain") return 3;
         if (name == "loaded_q") return 4;
         if (name == "steady_amplitude_v") return 5;
-        if (name == "noise_amplitude_v") return 6;
-        if (name == "fbar_fs_hz") return 7;
-        if (name == "fbar_cx_f") return 8;
-        if (name == "fbar_c0_f") return 9;
-        if (name == "bond_inductance_h") return 10;
-        if (name == "c1_mim_f") return 11;
-        if (name == "c1_other_f") return 12;
-        if (name == "c2_mim_f") return 13;
-        if (name == "c2_other_f") return 14;
-        if (name == "c1_tolerance") return 15;
-        if (name == "c2_tolerance") return 16;
-        if (name == "threshold_v") return 17;
-        if (name == "detect_delay_ns") return 18;
-        if (name == "prescaler_sensitivity_v") return 19;
+        if (name == "compression_exponent") return 6;
+        if (name == "noise_amplitude_v") return 7;
+        if (name == "fbar_fs_hz") return 8;
+        if (name == "fbar_cx_f") return 9;
+        if (name == "fbar_c0_f") return 10;
+        if (name == "bond_inductance_h") return 11;
+        if (name == "c1_mim_f") return 12;
+        if (name == "c1_other_f") return 13;
+        if (name == "c2_mim_f") return 14;
+        if (name == "c2_other_f") return 15;
+        if (name == "c_across_f") return 16;
+        if (name == "c1_tolerance") return 17;
+        if (name == "c2_tolerance") return 18;
+        if (name == "threshold_v") return 19;
+        if (name == "detect_delay_ns") return 20;
+        if (name == "prescaler_sensitivity_v") return 21;
         return -1;
     endfunction
 
@@ -129,28 +133,30 @@ module ascfbosc_rnm (
                 3: loop_gain = value;
                 4: loaded_q = value;
                 5: steady_amplitude_v = value;
-                6: noise_amplitude_v = value;
-                7: fbar_fs_hz = value;
-                8: fbar_cx_f = value;
-                9: fbar_c0_f = value;
-                10: bond_inductance_h = value;
-                11: c1_mim_f = value;
-                12: c1_other_f = value;
-                13: c2_mim_f = value;
-                14: c2_other_f = value;
-                15: c1_tolerance = value;
-                16: c2_tolerance = value;
-                17: threshold_v = value;
-                18: detect_delay_ns = value;
-                19: prescaler_sensitivity_v = value;
+                6: compression_exponent = value;
+                7: noise_amplitude_v = value;
+                8: fbar_fs_hz = value;
+                9: fbar_cx_f = value;
+                10: fbar_c0_f = value;
+                11: bond_inductance_h = value;
+                12: c1_mim_f = value;
+                13: c1_other_f = value;
+                14: c2_mim_f = value;
+                15: c2_other_f = value;
+                16: c_across_f = value;
+                17: c1_tolerance = value;
+                18: c2_tolerance = value;
+                19: threshold_v = value;
+                20: detect_delay_ns = value;
+                21: prescaler_sensitivity_v = value;
             endcase
         end
         $fclose(file);
         if (seen != '1)
             $fatal(1, "ascfbosc_rnm: %s lacks parameters (found mask %b)", path, seen);
-        if (time_step_ns <= 0 || loaded_q <= 0 || steady_amplitude_v <= 0 || noise_amplitude_v <= 0
+        if (time_step_ns <= 0 || loaded_q <= 0 || steady_amplitude_v <= 0 || noise_amplitude_v <= 0 || compression_exponent <= 0
                 || fbar_fs_hz <= 0 || c1_mim_f + c1_other_f <= 0 || c2_mim_f + c2_other_f <= 0)
-            $fatal(1, "ascfbosc_rnm: %s has a step, Q, amplitude, frequency or capacitance that is not positive", path);
+            $fatal(1, "ascfbosc_rnm: %s has a step, Q, amplitude, exponent, frequency or capacitance that is not positive", path);
     endtask
 
     initial begin
@@ -161,7 +167,7 @@ module ascfbosc_rnm (
         // loaded capacitances and their pulling
         c1_loaded = c1_mim_f * (1.0 + c1_tolerance) + c1_other_f;
         c2_loaded = c2_mim_f * (1.0 + c2_tolerance) + c2_other_f;
-        c_series = c1_loaded * c2_loaded / (c1_loaded + c2_loaded);
+        c_series = c1_loaded * c2_loaded / (c1_loaded + c2_loaded) + c_across_f;
         omega = 2.0 * PI * fbar_fs_hz;
         c_seen = c_series / (1.0 - omega * omega * 2.0 * bond_inductance_h * c_series);
         c_total = fbar_c0_f + c_seen;
@@ -199,7 +205,7 @@ module ascfbosc_rnm (
 
         // small-signal gain, compressed to 1 at the steady amplitude
         gain = core_on ? loop_gain - ((loop_gain > 1.0) ? (loop_gain - 1.0) : 0.0)
-                         * amplitude_sq / (steady_amplitude_v * steady_amplitude_v) : 0.0;
+                         * $pow(amplitude_sq / (steady_amplitude_v * steady_amplitude_v), compression_exponent / 2.0) : 0.0;
 
         // growth at (G - 1) / tau_ring from the thermal floor, ring-down at 1 / tau_ring
         amplitude_sq = amplitude_sq + 2.0 * time_step_ns / ring_tau_ns
