@@ -104,7 +104,7 @@ check "threshold from two growth rates" {[near $threshold 0.14 1e-9]}
 check "delay from two growth rates" {[near $delay 20e-9 1e-9]}
 lassign [rnm::threshold_delay [trip 0.07 5e-9 60e-9] [trip 0.07 5e-9 30e-9] 2e-3 60e-9 30e-9] threshold delay
 check "half the threshold, a quarter of the delay, rates swapped" {[near $threshold 0.07 1e-9] && [near $delay 5e-9 1e-9]}
-check_error "trips in the wrong order" {rnm::threshold_delay 200e-9 100e-9 2e-3 30e-9 60e-9} "*negative delay*"
+check_error "fast trip too early for any delay" {rnm::threshold_delay 10e-9 100e-9 2e-3 30e-9 60e-9} "*negative delay*"
 check_error "equal time constants" {rnm::threshold_delay 100e-9 100e-9 2e-3 30e-9 30e-9} "*must differ*"
 
 puts "Leeson"
