@@ -48,15 +48,21 @@ module ascfbosc_rnm_tb;
             $fwrite(trace, "time_ns envelope_v osc_ok\n");
         end
 
-        // enable at 10 ns, release the counter's reset
-        #1;
-        $display("f_osc_hz = %.6f", f_osc_hz);
-        if (dut.growth_tau_ns > 0.0)
-            $display("growth_tau_ns = %.4f", dut.growth_tau_ns);
-        #(enable_ns - 1.0);
-        en = 1'b1;
-        rst_n = 1'b1;
-        #(stop_ns - enable_ns);
+        // enable at 10 ns, release the counter's reset, stop at stop_ns
+        fork
+            begin
+                #1;
+                $display("f_osc_hz = %.6f", f_osc_hz);
+                if (dut.growth_tau_ns > 0.0)
+                    $display("growth_tau_ns = %.4f", dut.growth_tau_ns);
+            end
+            begin
+                #(enable_ns);
+                en = 1'b1;
+                rst_n = 1'b1;
+            end
+        join_none
+        #(stop_ns);
 
         $display("enable_ns = %.3f", enable_ns);
         if (ok_ns >= 0.0)

@@ -10,8 +10,10 @@ namespace eval rnm {
     variable enableNs 10.0
     variable stopNs 12000.0
 
-    # The growth run starts at about 5% of the steady motional current at tt.
+    # The growth run starts at about 5% of the steady motional current. The
+    # kick follows the core current, which sets the steady amplitude.
     variable kick 4.0
+    variable kickCurrent 750e-6
 
     # Fixed-seed draws of C1 and C2, uniform within the tolerance
     variable seed 1729
@@ -48,7 +50,7 @@ proc rnm::deck {name} {
     return [file join $root benches $name]
 }
 
-# Enable to the core current's entry into 10% of its final value, and enable to arm
+# Enable to 90% of the settled core current, and enable to arm
 proc rnm::bias_timing {folder vdd} {
     codesign::run_deck [deck model_bias.spice] $folder
     set table [measure::read_table [file join $folder model_bias.txt]]
@@ -62,7 +64,7 @@ proc rnm::bias_timing {folder vdd} {
     if {$settled < 1e-6} {
         return {}
     }
-    set start [settling_time $times $current $enable 0.1]
+    set start [lindex [measure::crossings $times $current [expr {0.9 * $settled}] rise] 0]
     set arm [lindex [measure::crossings $times [measure::column $table v(arm)] [expr {$vdd / 2}] rise] 0]
     if {$start eq "" || $arm eq ""} {
         return {}
@@ -166,20 +168,24 @@ proc rnm::compression_exponent {envelope steady sigma} {
 # Large-signal growth from a small kick with the bias settled. The run lasts
 # six small-signal time constants, at least 350 ns, and the settled amplitude
 # is extrapolated over spans of half a time constant.
-proc rnm::growth_figures {folder sigma} {
+proc rnm::growth_figures {folder sigma coreCurrent} {
     variable kick
+    variable kickCurrent
     set stop [expr {min(max(350e-9, 6 / $sigma), 2e-6)}]
     set span [expr {max(50e-9, 0.5 / $sigma)}]
-    write_lines [file join $folder model_values.spice] [list ".param fbar_kick = $kick" ".csparam model_stop = $stop"]
+    write_lines [file join $folder model_values.spice] [list \
+        ".param fbar_kick = [expr {$kick * $coreCurrent / $kickCurrent}]" ".csparam model_stop = $stop"]
     codesign::run_deck [deck model_growth.spice] $folder
     set table [measure::read_table [file join $folder model_growth.txt]]
     set times [measure::column $table time]
     set end [lindex $times end]
     set xin [measure::envelope $times [measure::column $table v(xin)] 0 $end]
     set motional [measure::envelope $times [measure::column $table i(v.xres.vmot)] 0 $end]
-    if {[catch {settled_value $xin $span} amplitude] || [catch {settled_value $motional $span} current]} {
-        puts "no settled amplitude: $amplitude"
-        return {}
+    foreach {name envelope} [list amplitude $xin current $motional] {
+        if {[catch {settled_value $envelope $span} $name]} {
+            puts "no settled amplitude: [set $name]"
+            return {}
+        }
     }
     if {$amplitude < 0.01 || [lindex $motional 1] > 0.5 * $current} {
         return {}
@@ -351,7 +357,7 @@ proc rnm::main {} {
     }
 
     puts "simulating the large-signal growth"
-    set growth [growth_figures $folder $sigma]
+    set growth [growth_figures $folder $sigma [dict get $bias core_current]]
     if {$growth eq ""} {
         puts "the core does not hold a steady amplitude on its resonator"
         return
@@ -376,7 +382,7 @@ proc rnm::main {} {
 
     # Parameter file of the corner
     set commit unknown
-    catch {set commit [exec git -C $root rev-parse --short HEAD 2>/dev/null]}
+    catch {set commit [exec git -C $root describe --always --dirty 2>/dev/null]}
     set params [dict create \
         time_step_ns 0.01 \
         bias_delay_ns [expr {[dict get $bias bias_delay] * 1e9}] \
@@ -479,11 +485,11 @@ proc rnm::main {} {
         puts "no transistor growth time constant: $fit"
         return
     }
-    lassign $fit transistorTau residual kickCurrent
+    lassign $fit transistorTau residual kickMotional
     figure transistor_tau_ns [expr {$transistorTau * 1e9}]
     figure transistor_fit_residual $residual
     figure tau_error_pct [error_pct $modelTau $transistorTau] %.2f
-    set kickAmplitude [expr {$kickCurrent * $ratio}]
+    set kickAmplitude [expr {$kickMotional * $ratio}]
     figure start_kick_uv [expr {$kickAmplitude * 1e6}]
     figure start_shift_ns [expr {$modelTau * log($kickAmplitude / $noiseAmplitude) * 1e9}]
     if {[dict exists $transistor detect]} {

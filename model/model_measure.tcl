@@ -327,27 +327,6 @@ proc rnm::threshold_delay {trip1 trip2 level tau1 tau2} {
     return [list [expr {exp($logV)}] $delay]
 }
 
-# Last entry of a signal into a band of a fraction around its final value,
-# from below or from an overshoot; empty if it never leaves zero
-proc rnm::settling_time {times values from fraction} {
-    set final [lindex $values end]
-    set low [expr {(1 - $fraction) * $final}]
-    set high [expr {(1 + $fraction) * $final}]
-    set entry ""
-    set outside 1
-    foreach time $times value $values {
-        if {$time < $from} {
-            continue
-        }
-        set inside [expr {$value >= $low && $value <= $high}]
-        if {$inside && $outside} {
-            set entry $time
-        }
-        set outside [expr {!$inside}]
-    }
-    return $entry
-}
-
 # First time after a start at which a 0/1 flag is set
 proc rnm::first_set {times flags from} {
     foreach time $times flag $flags {

@@ -128,15 +128,6 @@ check "90% of a first-order rise" {[near [rnm::startup_time $times $envelope 10e
 check_error "no growth" {rnm::startup_time $times [lmap v $envelope {expr {1e-6}}] 10e-9 1e-6} "*did not grow*"
 check_error "not settled" {rnm::startup_time [lrange $times 0 800] [lrange $envelope 0 800] 10e-9 100e-9} "*not settled*"
 
-set current {}
-set overshoot {}
-foreach t $times {
-    lappend current [expr {$t < 10e-9 ? 0.0 : 1e-3 * (1 - exp(-($t - 10e-9) / 20e-9))}]
-    lappend overshoot [expr {$t < 10e-9 ? 0.0 : 1e-3 * (1 + 0.5 * exp(-($t - 10e-9) / 20e-9))}]
-}
-check "settling of a first-order rise" {[near [rnm::settling_time $times $current 10e-9 0.1] [expr {10e-9 + 20e-9 * log(10)}] 0.03]}
-check "settling after an overshoot" {[near [rnm::settling_time $times $overshoot 10e-9 0.1] [expr {10e-9 + 20e-9 * log(5)}] 0.03]}
-
 set growing {}
 foreach t $times {
     lappend growing $t [expr {2e-6 * exp(($t - 10e-9) / 30e-9)}]
