@@ -1,8 +1,8 @@
 Model detector threshold and delay, and the prescaler's sensitivity
 
 * model_values.spice gives xin's DC level, the carrier frequency, the
-* carrier's start after arm, the model's growth time constant and the steady
-* amplitude
+* carrier's start after arm, its start level and time constant, and the
+* steady amplitude
 .include model_dut.spice
 .include model_values.spice
 .param w_osc = {6.283185307179586 * model_f}
@@ -12,12 +12,12 @@ ven ens 0 pwl(0 0 10n 0 10.1n {vdd})
 ren ens en 50
 
 * xin settles as the core's DC does after en, then carries a carrier that
-* grows exponentially from 2 mV, with the model's time constant on one copy
-* and twice that on the other, up to the steady amplitude
+* grows exponentially with one time constant on one copy and twice that on
+* the other, up to the steady amplitude
 bfast src_fast 0 v = {model_xin_dc} * (1 - exp(-max(time - 10n, 0) / 40n))
-+ + (time > model_start ? min(2e-3 * exp((time - model_start) / model_tau), model_steady) : 0) * sin(w_osc * time)
++ + (time > model_start ? min(model_level * exp((time - model_start) / model_tau), model_steady) : 0) * sin(w_osc * time)
 bslow src_slow 0 v = {model_xin_dc} * (1 - exp(-max(time - 10n, 0) / 40n))
-+ + (time > model_start ? min(2e-3 * exp((time - model_start) / (2 * model_tau)), model_steady) : 0) * sin(w_osc * time)
++ + (time > model_start ? min(model_level * exp((time - model_start) / (2 * model_tau)), model_steady) : 0) * sin(w_osc * time)
 rslow src_slow xin_slow 50
 rfast src_fast xin_fast 50
 

@@ -16,7 +16,7 @@ vinj g xin 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 520n 0 10p
+tran 10p 430n 0 10p
 wrdata model_startup.txt v(en) v(xin) v(ok) i(v.xres.vmot)
 .endc
 .end

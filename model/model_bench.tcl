@@ -8,11 +8,13 @@ source [file join [file dirname [info script]] .. benches measure.tcl]
 namespace eval rnm {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable enableNs 10.0
+
+    # The model runs for at least 12 us, and for 30 growth time constants.
     variable stopNs 12000.0
 
-    # The growth run starts at about 5% of the steady motional current. The
-    # kick follows the core current, which sets the steady amplitude.
-    variable kick 4.0
+    # A kick of 15 V starts the resonator near 20% of its steady motional
+    # current at tt. It follows the core current, which sets that amplitude.
+    variable kick 15.0
     variable kickCurrent 750e-6
 
     # Fixed-seed draws of C1 and C2, uniform within the tolerance
@@ -116,63 +118,61 @@ proc rnm::loop_figures {folder netlist} {
         poly_noise [lindex $poly 0] flicker_corner [flicker_corner $lf xcore.]]]
 }
 
-# Steady amplitude from three envelope values a span apart, as a first-order
-# settling extrapolated to its end
-proc rnm::settled_value {envelope span} {
-    set end [lindex $envelope end-1]
-    lassign [lmap time [list [expr {$end - 2 * $span}] [expr {$end - $span}] $end] {
-        measure::envelope_at $envelope $time}] a1 a2 a3
-    set step1 [expr {$a2 - $a1}]
-    set step2 [expr {$a3 - $a2}]
-    if {abs($step2) <= 1e-3 * abs($a3)} {
-        return $a3
-    }
-    set ratio [expr {$step1 == 0 ? 1.0 : $step2 / $step1}]
-    if {$ratio <= 0 || $ratio >= 0.9} {
-        error [format "the envelope does not settle (%.4g, %.4g, %.4g)" $a1 $a2 $a3]
-    }
-    return [expr {$a3 + $step2 * $ratio / (1 - $ratio)}]
-}
-
-# Exponent n of the gain compression G(A) - 1 = (G - 1)(1 - (A / A_ss)^n),
-# from the local growth rate against the small-signal rate sigma
-proc rnm::compression_exponent {envelope steady sigma} {
+# Compression G(A) - 1 = (G - 1)(1 - (A / A_ss)^n) from the local growth rate
+# r against the small-signal rate sigma: ln(1 - r / sigma) = n ln A - n ln A_ss
+# is a line, so A_ss comes out without waiting for the envelope to settle.
+proc rnm::compression_fit {envelope sigma} {
     set times {}
     set amplitudes {}
     foreach {time amplitude} $envelope {
         lappend times $time
         lappend amplitudes $amplitude
     }
-    set sxy 0.0
-    set sxx 0.0
-    set count 0
+    set xs {}
+    set ys {}
     set step 10
     for {set i 0} {$i + $step < [llength $times]} {incr i} {
         set a0 [lindex $amplitudes $i]
         set a1 [lindex $amplitudes [expr {$i + $step}]]
+        if {$a0 <= 0 || $a1 <= 0} {
+            continue
+        }
         set rate [expr {log($a1 / $a0) / ([lindex $times [expr {$i + $step}]] - [lindex $times $i])}]
-        set x [expr {sqrt($a0 * $a1) / $steady}]
         set y [expr {1 - $rate / $sigma}]
-        if {$x > 0.2 && $x < 0.85 && $y > 0.05 && $y < 0.95} {
-            set sxy [expr {$sxy + log($y) * log($x)}]
-            set sxx [expr {$sxx + log($x) ** 2}]
-            incr count
+        if {$y > 0.02 && $y < 50} {
+            lappend xs [expr {log(sqrt($a0 * $a1))}]
+            lappend ys [expr {log($y)}]
         }
     }
+    set count [llength $xs]
     if {$count < 10} {
-        error "only $count growth points between 20% and 85% of the steady amplitude"
+        error "only $count envelope points for the compression fit"
     }
-    return [expr {$sxy / $sxx}]
+    set meanX [measure::mean $xs]
+    set meanY [measure::mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx < 0.01 * $count} {
+        error "the envelope spans too little amplitude for the compression fit"
+    }
+    set exponent [expr {$sxy / $sxx}]
+    if {$exponent <= 0.05} {
+        error [format "the growth does not slow with amplitude (exponent %.3g)" $exponent]
+    }
+    return [list $exponent [expr {exp($meanX - $meanY / $exponent)}]]
 }
 
-# Large-signal growth from a small kick with the bias settled. The run lasts
-# six small-signal time constants, at least 350 ns, and the settled amplitude
-# is extrapolated over spans of half a time constant.
+# Large-signal growth with the bias settled, from a kick near 20% of the
+# steady amplitude that the core current gives at tt. The run lasts four
+# small-signal time constants, from 350 ns to 1.2 us.
 proc rnm::growth_figures {folder sigma coreCurrent} {
     variable kick
     variable kickCurrent
-    set stop [expr {min(max(350e-9, 6 / $sigma), 2e-6)}]
-    set span [expr {max(50e-9, 0.5 / $sigma)}]
+    set stop [expr {min(max(350e-9, 4 / $sigma), 1.2e-6)}]
     write_lines [file join $folder model_values.spice] [list \
         ".param fbar_kick = [expr {$kick * $coreCurrent / $kickCurrent}]" ".csparam model_stop = $stop"]
     codesign::run_deck [deck model_growth.spice] $folder
@@ -181,39 +181,42 @@ proc rnm::growth_figures {folder sigma coreCurrent} {
     set end [lindex $times end]
     set xin [measure::envelope $times [measure::column $table v(xin)] 0 $end]
     set motional [measure::envelope $times [measure::column $table i(v.xres.vmot)] 0 $end]
-    foreach {name envelope} [list amplitude $xin current $motional] {
-        if {[catch {settled_value $envelope $span} $name]} {
-            puts "no settled amplitude: [set $name]"
-            return {}
-        }
-    }
-    if {$amplitude < 0.01 || [lindex $motional 1] > 0.5 * $current} {
+    if {[catch {compression_fit $motional $sigma} fit]} {
+        puts "no steady amplitude: $fit"
         return {}
     }
+    lassign $fit exponent current
 
-    # xin against the motional current while both are small
+    # xin against the motional current, cycle by cycle
     set ratios {}
     foreach {time value} $motional {
-        if {$value < 0.3 * $current && $time >= [lindex $xin 0] && $time <= [lindex $xin end-1]} {
+        if {$time >= [lindex $xin 0] && $time <= [lindex $xin end-1]} {
             lappend ratios [expr {[measure::envelope_at $xin $time] / $value}]
         }
     }
-    if {[llength $ratios] < 10} {
-        error "only [llength $ratios] cycles below 30% of the steady motional current"
+    set ratio [measure::mean $ratios]
+    set amplitude [expr {$current * $ratio}]
+    if {$amplitude < 0.01 || $current > 10 * [lindex $motional end]} {
+        puts [format "no steady amplitude: the fit gives %.3g V against %.3g V reached" $amplitude [lindex $xin end]]
+        return {}
     }
-    return [dict create amplitude $amplitude current $current ratio [measure::mean $ratios] \
-        exponent [compression_exponent $motional $current $sigma]]
+    return [dict create amplitude $amplitude current $current ratio $ratio exponent $exponent]
 }
 
-# Detector threshold and delay, and the prescaler's sensitivity at xin
-proc rnm::detector_figures {folder vxin f arm tau steady vdd} {
+# Detector threshold and delay, and the prescaler's sensitivity at xin. The
+# carriers grow from 5 mV with time constants of 50 ns and 100 ns, slow enough
+# that the detector trips before they reach the steady amplitude.
+proc rnm::detector_figures {folder vxin f arm steady vdd} {
     variable enableNs
+    set level 5e-3
+    set tau 50e-9
     set start [expr {$enableNs * 1e-9 + $arm + 20e-9}]
-    set capped [expr {2 * $tau * log($steady / 2e-3)}]
-    set stop [expr {$start + $capped + 40e-9}]
+    set capped [expr {$tau * log($steady / $level)}]
+    set stop [expr {$start + 2 * $capped + 40e-9}]
     write_lines [file join $folder model_values.spice] [list \
         ".param model_xin_dc = $vxin" ".param model_f = $f" ".param model_start = $start" \
-        ".param model_tau = $tau" ".param model_steady = $steady" ".csparam model_stop = $stop"]
+        ".param model_level = $level" ".param model_tau = $tau" ".param model_steady = $steady" \
+        ".csparam model_stop = $stop"]
     codesign::run_deck [deck model_detector.spice] $folder
     set table [measure::read_table [file join $folder model_detector.txt]]
     set times [measure::column $table time]
@@ -226,13 +229,13 @@ proc rnm::detector_figures {folder vxin f arm tau steady vdd} {
     set result [dict create]
     set fast [dict get $firsts ok_fast]
     set slow [dict get $firsts ok_slow]
-    if {$fast ne "" && $slow ne "" && $fast < $capped / 2 && $slow < $capped} {
-        lassign [threshold_delay $fast $slow 2e-3 $tau [expr {2 * $tau}]] threshold delay
+    if {$fast ne "" && $slow ne "" && $fast < $capped && $slow < 2 * $capped} {
+        lassign [threshold_delay $fast $slow $level $tau [expr {2 * $tau}]] threshold delay
         dict set result threshold $threshold
         dict set result delay $delay
     }
     if {[dict get $firsts div8] ne ""} {
-        dict set result sensitivity [expr {min(2e-3 * exp([dict get $firsts div8] / (2 * $tau)), $steady)}]
+        dict set result sensitivity [expr {min($level * exp([dict get $firsts div8] / (2 * $tau)), $steady)}]
     }
     return $result
 }
@@ -291,7 +294,7 @@ proc rnm::fit_growth {envelope enable final at} {
 }
 
 # Transistor start-up of the core, bias and resonator from the enable kick
-proc rnm::transistor_startup {folder vdd final} {
+proc rnm::transistor_startup {folder vdd} {
     codesign::run_deck [deck model_startup.spice] $folder
     set table [measure::read_table [file join $folder model_startup.txt]]
     set times [measure::column $table time]
@@ -373,7 +376,7 @@ proc rnm::main {} {
     set power [expr {0.5 * $current ** 2 * 2 * $pi * $f * $lx / $q_loaded}]
 
     puts "simulating the detector and prescaler"
-    set detector [detector_figures $folder $vxin $f [dict get $bias arm_delay] [expr {1 / $sigma}] $amplitude $vdd]
+    set detector [detector_figures $folder $vxin $f [dict get $bias arm_delay] $amplitude $vdd]
     foreach {key note} {threshold "the detector never asserts" sensitivity "the prescaler never toggles"} {
         if {![dict exists $detector $key]} {
             puts $note
@@ -412,7 +415,8 @@ proc rnm::main {} {
     puts "running the model in Icarus"
     set image [compile_model $folder]
     set trace [file join $folder model_envelope.txt]
-    set model [run_model $image $paramFile $stopNs $trace]
+    set stop [expr {max($stopNs, [dict get $params bias_delay_ns] + 30e9 / $sigma)}]
+    set model [run_model $image $paramFile $stop $trace]
     lassign [read_trace $trace] times envelope ok
     set enable [expr {$enableNs * 1e-9}]
     if {[catch {startup_time $times $envelope $enable 1e-6} startup]} {
@@ -479,7 +483,7 @@ proc rnm::main {} {
         return
     }
     puts "simulating the transistor start-up"
-    set transistor [transistor_startup $folder $vdd $current]
+    set transistor [transistor_startup $folder $vdd]
     set start [expr {[dict get $transistor enable] + [dict get $bias bias_delay]}]
     if {[catch {fit_growth [dict get $transistor envelope] [dict get $transistor enable] $current $start} fit]} {
         puts "no transistor growth time constant: $fit"

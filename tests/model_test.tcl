@@ -141,32 +141,32 @@ foreach t $times {
 }
 check "twice the time constant" {[near [lindex [rnm::fit_growth $slower 10e-9 1.0 0] 0] 60e-9 1e-6]}
 
-set settling {}
-for {set k 0} {$k <= 400} {incr k} {
-    lappend settling [expr {$k * 1e-9}] [expr {0.9 - 0.3 * exp(-$k / 80.0)}]
-}
-check "settled value of a first-order tail" {[near [rnm::settled_value $settling 50e-9] 0.9 1e-6]}
-set ramp {}
-for {set k 0} {$k <= 400} {incr k} {
-    lappend ramp [expr {$k * 1e-9}] [expr {0.1 + 1e-3 * $k}]
-}
-check_error "a ramp does not settle" {rnm::settled_value $ramp 50e-9} "*does not settle*"
-
-# envelope from dA/dt = sigma A (1 - (A / A_ss)^n)
-proc compressed {n} {
+# envelope from dA/dt = sigma A (1 - (A / A_ss)^n), points every 0.5 ns
+proc compressed {n steady start duration} {
     set sigma 3.7e7
-    set amplitude 0.01
+    set amplitude $start
     set result {}
-    for {set k 0} {$k < 4000} {incr k} {
-        set t [expr {$k * 0.1e-9}]
-        lappend result $t $amplitude
-        set amplitude [expr {$amplitude + 0.1e-9 * $sigma * $amplitude * (1 - $amplitude ** $n)}]
+    for {set k 0} {$k * 0.5e-9 <= $duration} {incr k} {
+        lappend result [expr {$k * 0.5e-9}] $amplitude
+        for {set sub 0} {$sub < 50} {incr sub} {
+            set amplitude [expr {$amplitude + 0.01e-9 * $sigma * $amplitude * (1 - ($amplitude / $steady) ** $n)}]
+        }
     }
     return $result
 }
-check "compression exponent 0.7" {[near [rnm::compression_exponent [compressed 0.7] 1.0 3.7e7] 0.7 0.05]}
-check "compression exponent 2" {[near [rnm::compression_exponent [compressed 2.0] 1.0 3.7e7] 2.0 0.05]}
-check_error "no compression points" {rnm::compression_exponent {0 1 1e-9 1} 1.0 3.7e7} "*growth points*"
+lassign [rnm::compression_fit [compressed 0.7 0.5 0.2 60e-9] 3.7e7] exponent steady
+check "compression exponent 0.7 from growth that has not settled" {[near $exponent 0.7 0.03]}
+check "steady amplitude from growth that has not settled" {[near $steady 0.5 0.03]}
+lassign [rnm::compression_fit [compressed 2.0 0.5 0.1 100e-9] 3.7e7] exponent steady
+check "compression exponent 2" {[near $exponent 2.0 0.03] && [near $steady 0.5 0.03]}
+lassign [rnm::compression_fit [compressed 1.5 0.5 1.0 100e-9] 3.7e7] exponent steady
+check "compression from above the steady amplitude" {[near $exponent 1.5 0.03] && [near $steady 0.5 0.03]}
+set flat {}
+for {set k 0} {$k < 100} {incr k} {
+    lappend flat [expr {$k * 0.5e-9}] [expr {1e-3 * exp($k * 0.5e-9 * 3.7e7)}]
+}
+check_error "pure exponential growth has no steady amplitude" {rnm::compression_fit $flat 3.7e7} "*envelope points*"
+check_error "no compression points" {rnm::compression_fit {0 1 1e-9 1} 3.7e7} "*envelope points*"
 
 puts "spread and error"
 check "spread of three frequencies" {[near [rnm::spread_ppm {1e9 1.001e9 0.999e9}] 2000 1e-9]}

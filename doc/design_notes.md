@@ -108,3 +108,21 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Co-design refused the drawn gate resistor.** The extracted core names Rg as res_high_po_5p73 with no w, because that model carries its 5.73 um width in its name and wraps res_high_po in an instance x0. The netlist reader now takes the width from such a name, and the operating-point probes reach the inner instance.
 
+
+## Model
+
+**No noise plot after the loop sweeps.** The loop deck wrote `noise1` after two `.ac` runs, but ngspice numbers its plots across analyses, so that plot did not exist and the deck stopped. Each noise run leaves its integrated plot current, so the deck now steps back one plot (`setplot previous`) before it writes the spectra.
+
+**Parameter reader refused by Icarus.** A `case` on a string and an unpacked array of names are not supported by Icarus 13 (`sorry: unpacked array parameters`, and width errors at run time). The model now maps each name to an index with a function of plain comparisons.
+
+**Detector deck ran for over six minutes.** Three copies of bias, detector and comparator, with the buffer and prescaler, were held to a 10 ps step for 620 ns. This deck has no resonator, so it now runs without a maximum step, and the truncation error keeps the carrier's steps short once it starts. Two copies remain, and the run took about 90 s at tt.
+
+**Ramp never tripped the detector.** With the real bias and xin's own DC level, a carrier ramping at 0.5 mV/ns had not tripped osc_ok when it reached 175 mV, and a carrier growing with a 30 ns time constant tripped only at 770 mV. The detector's hold and reference filters lag a fast-growing carrier by about 40 ns. The deck now drives two carriers that grow from 2 mV with the model's time constant and twice that, and the bench solves their trip times for the threshold and the delay (180 mV and 41 ns at tt).
+
+**Growth run had not settled.** Started at 60% of the steady motional current, the xin envelope still moved 1.5% in the last 100 ns of 350 ns, because xin's DC level keeps drifting after the amplitude has nearly settled. The xin amplitude also reads about 92 ohm times the motional current at every amplitude, while the swing's limiting slows the growth already at a few percent of the final amplitude. The run now starts near 20% and fits the compression of the growth rate, ln(1 - r / sigma) = n ln A - n ln A_ss, which gives A_ss and n without waiting for the envelope to settle.
+
+**Bias delay read as 188 ns.** The fast-start pulse drives the core current to 1.7 mA at 50 ns at tt before it settles at 750 uA. Taken as entry into a 10% band, the bias delay was 188 ns, which held the model's growth back past the start of the transistors' own. The bias delay is now the first crossing of 90% of the settled core current (37 ns at tt), as bias_start measures it.
+
+**Model runs that never ended.** The testbench waited for enable and then for the stop time less the enable time. Capacitor draws run for 2 ns, and a negative delay in Icarus waits forever. The stop now runs in parallel with the enable.
+
+**Integer percent error.** The tests caught an error of 0 instead of 10% for integer inputs, from Tcl's integer division. The percent error now divides in floating point.
