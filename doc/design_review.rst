@@ -186,10 +186,22 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        once the core has its layout key, because every bench then reads the
        extraction.
      - high
-     - The model fault will be planted in a cell that stays schematic
-       (bias_cgm, lo_buffer or peak_detector).
-     - Not built yet: the real-number model and its fault are listed in
-       signoff/pending (model, fault-model).
+     - The model fault is planted in bias_cgm, which stays schematic, and
+       was chosen by running the model bench on a patched copy at every
+       corner. tests/faults/core_sink_on_nr.patch ties the source of MO1,
+       the sink that feeds ib_core, to the beta multiplier's resistor node
+       nr instead of vss. The core then runs at 61 uA at tt instead of
+       750 uA, and the loop gain falls to 1.14 at tt, 1.35 at ff_hot and
+       0.96 at ss_cold. Loading slips in lo_buffer and peak_detector moved
+       the loop gain too little, and smaller current cuts in bias_cgm (MO1
+       at a fifth of its width, or the fast-start diode left on) kept the
+       model's start-up under 5 us (2.65 us at ss_cold).
+     - The fault core_sink_on_nr fails row model_startup. On the patched
+       copy the model bench printed startup_us = 11.0 at tt (and
+       tau_error_pct = 22.5), 3.81 at ff_hot, and no figure at ss_cold,
+       where the loop gain is below 1 (`signoff sim signoff/ascfbosc.toml
+       model --corner CORNER` on a copy of commit 29593e0 with the patch
+       applied). Unpatched, the same bench prints UNPATCHED.
    * - 14
      - A buffer current within 20% of tt cannot be held from bias_cgm,
        whose currents are 0.68 of tt at ss_cold and 1.44 at ff_hot. The

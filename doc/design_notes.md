@@ -126,3 +126,7 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 **Model runs that never ended.** The testbench waited for enable and then for the stop time less the enable time. Capacitor draws run for 2 ns, and a negative delay in Icarus waits forever. The stop now runs in parallel with the enable.
 
 **Integer percent error.** The tests caught an error of 0 instead of 10% for integer inputs, from Tcl's integer division. The percent error now divides in floating point.
+
+**Model fault candidates too weak.** Slips that load xin from lo_buffer or peak_detector (a short bias resistor, a larger coupling capacitor) move the loop gain by less than 30%, because their conductance reaches xin through small capacitors. Current cuts in bias_cgm did more but not enough. MO1 at a fifth of its width gave a loop gain of 1.55 at ss_cold, and the fast-start diode MF2 left on after the pulse gave 1.57 with 82 uA in the core, where the model started in 2.65 us. MO1's source on nr instead of vss gives 1.14 at tt and 11.0 us, which is the planted fault.
+
+**Slow start-ups did not fit in the growth run.** At a loop gain near 1.1 the growth time constant is about 1.2 us, and a run that waits for the envelope to settle would take several microseconds of transistor time. The growth run now lasts four small-signal time constants, at most 1.2 us, and the compression fit extrapolates the steady amplitude. Under the fault the model bench takes about 9 minutes of CPU at tt and 8 at ff_hot.
