@@ -192,16 +192,19 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        the sink that feeds ib_core, to the beta multiplier's resistor node
        nr instead of vss. The core then runs at 61 uA at tt instead of
        750 uA, and the loop gain falls to 1.14 at tt, 1.35 at ff_hot and
-       0.96 at ss_cold. Loading slips in lo_buffer and peak_detector moved
-       the loop gain too little, and smaller current cuts in bias_cgm (MO1
-       at a fifth of its width, or the fast-start diode left on) kept the
-       model's start-up under 5 us (2.65 us at ss_cold).
+       0.96 at ss_cold. Smaller current cuts in bias_cgm left the loop gain
+       at 1.55 or more at ss_cold (MO1 at a fifth of its width, R1 at
+       0.35 um, the fast-start diode left on), and the model started within
+       2.65 us. Loading slips in lo_buffer and peak_detector were only
+       estimated by hand and were not simulated.
      - The fault core_sink_on_nr fails row model_startup. On the patched
        copy the model bench printed startup_us = 11.0 at tt (and
        tau_error_pct = 22.5), 3.81 at ff_hot, and no figure at ss_cold,
        where the loop gain is below 1 (`signoff sim signoff/ascfbosc.toml
        model --corner CORNER` on a copy of commit 29593e0 with the patch
-       applied). Unpatched, the same bench prints UNPATCHED.
+       applied). Unpatched, the same bench prints startup_us = 0.442 at tt,
+       0.554 at ss_cold and 0.372 at ff_hot, and tau_error_pct = 6.15 at
+       tt (commits 02d6a09 and 0f1d947, which differ only in documents).
    * - 14
      - A buffer current within 20% of tt cannot be held from bias_cgm,
        whose currents are 0.68 of tt at ss_cold and 1.44 at ff_hot. The

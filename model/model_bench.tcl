@@ -351,8 +351,8 @@ proc rnm::main {} {
     puts "simulating the loop gain, loaded capacitances and noise"
     set loop [loop_figures $folder $netlist]
     dict with loop {}
-    puts [format "loop: G %.4g at %.6f GHz, Q_L %.1f (%.1f from the phase slope), C1' %.1f fF, C2' %.1f fF, across %.2f fF" \
-        $gain [expr {$f / 1e9}] [expr {[dict exists $loop q_loaded] ? $q_loaded : 0}] $q_phase \
+    puts [format "loop: G %.4g at %.6f GHz, Q_L %s (%.1f from the phase slope), C1' %.1f fF, C2' %.1f fF, across %.2f fF" \
+        $gain [expr {$f / 1e9}] [expr {[dict exists $loop q_loaded] ? [format %.1f $q_loaded] : "none"}] $q_phase \
         [expr {$c1 * 1e15}] [expr {$c2 * 1e15}] [expr {$across * 1e15}]]
     if {$gain <= 1} {
         puts "the loop gain is below 1, so the oscillator cannot start"

@@ -116,6 +116,7 @@ You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icaru
 | `make layout` | draws pierce_core into build/layout |
 | `make test` | builds everything, runs the tests in tests/, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs each block's shortest bench and the start-up at the crossings of the corner ranges (outside CI, recorded in doc/design_review.rst) |
+| `make model-test` | runs the tests of the model bench's measurements and of the real-number model in Icarus |
 
 `bash .ci/run` installs the Debian packages it needs, checks the tools and runs `make test`.
 

@@ -115,9 +115,11 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Parameter reader refused by Icarus.** A `case` on a string and an unpacked array of names are not supported by Icarus 13 (`sorry: unpacked array parameters`, and width errors at run time). The model now maps each name to an index with a function of plain comparisons.
 
-**Detector deck ran for over six minutes.** Three copies of bias, detector and comparator, with the buffer and prescaler, were held to a 10 ps step for 620 ns. This deck has no resonator, so it now runs without a maximum step, and the truncation error keeps the carrier's steps short once it starts. Two copies remain, and the run took about 90 s at tt.
+**Detector deck ran for over six minutes.** Three copies of bias, detector and comparator, with the buffer and prescaler, were held to a 10 ps step for 620 ns. This deck has no resonator, so it now runs without a maximum step, and the truncation error keeps the carrier's steps short once it starts. Two copies remain.
 
-**Ramp never tripped the detector.** With the real bias and xin's own DC level, a carrier ramping at 0.5 mV/ns had not tripped osc_ok when it reached 175 mV, and a carrier growing with a 30 ns time constant tripped only at 770 mV. The detector's hold and reference filters lag a fast-growing carrier by about 40 ns. The deck now drives two carriers that grow from 2 mV with the model's time constant and twice that, and the bench solves their trip times for the threshold and the delay (180 mV and 41 ns at tt).
+**Ramp never tripped the detector.** With the real bias and xin's own DC level, a carrier ramping at 0.5 mV/ns had not tripped osc_ok when it reached 175 mV, and a carrier growing with a 30 ns time constant tripped only at 770 mV. The detector's hold and reference filters lag a fast-growing carrier by about 40 ns. The deck now drives two carriers that grow exponentially with different time constants, and the bench solves their trip times for the threshold and the delay.
+
+**Detector never asserted at ss_cold.** With the model's own time constant (36 ns at ss_cold), the fast carrier reached the steady amplitude of 686 mV before the detector tripped, so the trip time no longer followed the exponential and the bench printed no threshold. The carriers now grow from 5 mV with time constants of 50 ns and 100 ns at every corner, which gives 148 mV and 51 ns at tt and 134 mV and 66 ns at ss_cold.
 
 **Growth run had not settled.** Started at 60% of the steady motional current, the xin envelope still moved 1.5% in the last 100 ns of 350 ns, because xin's DC level keeps drifting after the amplitude has nearly settled. The xin amplitude also reads about 92 ohm times the motional current at every amplitude, while the swing's limiting slows the growth already at a few percent of the final amplitude. The run now starts near 20% and fits the compression of the growth rate, ln(1 - r / sigma) = n ln A - n ln A_ss, which gives A_ss and n without waiting for the envelope to settle.
 
@@ -127,6 +129,6 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Integer percent error.** The tests caught an error of 0 instead of 10% for integer inputs, from Tcl's integer division. The percent error now divides in floating point.
 
-**Model fault candidates too weak.** Slips that load xin from lo_buffer or peak_detector (a short bias resistor, a larger coupling capacitor) move the loop gain by less than 30%, because their conductance reaches xin through small capacitors. Current cuts in bias_cgm did more but not enough. MO1 at a fifth of its width gave a loop gain of 1.55 at ss_cold, and the fast-start diode MF2 left on after the pulse gave 1.57 with 82 uA in the core, where the model started in 2.65 us. MO1's source on nr instead of vss gives 1.14 at tt and 11.0 us, which is the planted fault.
+**Model fault candidates too weak.** By hand estimate, slips that load xin from lo_buffer or peak_detector (a short bias resistor, a larger coupling capacitor) move the loop gain by less than 30%, because their conductance reaches xin through small capacitors. These were not simulated. Current cuts in bias_cgm were simulated on a patched copy. R1 at 0.35 um gave a loop gain of 2.1 at ss_cold, MO1 at a fifth of its width 1.55, and the fast-start diode MF2 left on after the pulse 1.57 with 82 uA in the core, where an earlier version of the model bench printed a start-up of 2.65 us. MO1's source on nr instead of vss gives 1.14 at tt and 11.0 us, which is the planted fault.
 
 **Slow start-ups did not fit in the growth run.** At a loop gain near 1.1 the growth time constant is about 1.2 us, and a run that waits for the envelope to settle would take several microseconds of transistor time. The growth run now lasts four small-signal time constants, at most 1.2 us, and the compression fit extrapolates the steady amplitude. Under the fault the model bench takes about 9 minutes of CPU at tt and 8 at ff_hot.
