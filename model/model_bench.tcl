@@ -52,15 +52,21 @@ proc rnm::deck {name} {
     return [file join $root benches $name]
 }
 
-# Enable to 90% of the settled core current, and enable to arm
-proc rnm::bias_timing {folder vdd} {
-    codesign::run_deck [deck model_bias.spice] $folder
-    set table [measure::read_table [file join $folder model_bias.txt]]
+# Run a deck that raises en and return its waveforms, times and enable edge
+proc rnm::enable_run {folder name vdd} {
+    codesign::run_deck [deck $name.spice] $folder
+    set table [measure::read_table [file join $folder $name.txt]]
     set times [measure::column $table time]
     set enable [lindex [measure::crossings $times [measure::column $table v(en)] [expr {$vdd / 2}] rise] 0]
     if {$enable eq ""} {
-        error "the bias deck has no enable edge"
+        error "$name has no enable edge"
     }
+    return [list $table $times $enable]
+}
+
+# Enable to 90% of the settled core current, and enable to arm
+proc rnm::bias_timing {folder vdd} {
+    lassign [enable_run $folder model_bias $vdd] table times enable
     set current [measure::column $table icore]
     set settled [lindex $current end]
     if {$settled < 1e-6} {
@@ -295,13 +301,7 @@ proc rnm::fit_growth {envelope enable final at} {
 
 # Transistor start-up of the core, bias and resonator from the enable kick
 proc rnm::transistor_startup {folder vdd} {
-    codesign::run_deck [deck model_startup.spice] $folder
-    set table [measure::read_table [file join $folder model_startup.txt]]
-    set times [measure::column $table time]
-    set enable [lindex [measure::crossings $times [measure::column $table v(en)] [expr {$vdd / 2}] rise] 0]
-    if {$enable eq ""} {
-        error "the start-up deck has no enable edge"
-    }
+    lassign [enable_run $folder model_startup $vdd] table times enable
     set result [dict create enable $enable]
     set envelope [measure::envelope $times [measure::column $table i(v.xres.vmot)] [expr {$enable + 50e-9}] [lindex $times end]]
     dict set result envelope $envelope
