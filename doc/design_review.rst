@@ -193,11 +193,13 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        nr instead of vss. The core then runs at 61 uA at tt instead of
        750 uA, and the loop gain falls to 1.14 at tt, 1.35 at ff_hot and
        0.96 at ss_cold. Smaller current cuts in bias_cgm left the loop gain
-       at 1.55 or more at ss_cold (MO1 at a fifth of its width, R1 at
-       0.35 um, the fast-start diode left on), and the model started within
-       2.65 us. Loading slips in lo_buffer and peak_detector were only
-       estimated by hand and were not simulated.
-     - The fault core_sink_on_nr fails row model_startup. On the patched
+       at ss_cold at 1.55 (MO1 at a fifth of its width), 1.57 (the
+       fast-start diode left on) and 2.1 (R1 at 0.35 um), and with the
+       diode left on the model started in 2.65 us. Loading slips in
+       lo_buffer and peak_detector were only estimated by hand and were not
+       simulated.
+     - The fault core_sink_on_nr is entered to fail row model_startup.
+       signoff's own fault run has not been made yet. On the patched
        copy the model bench printed startup_us = 11.0 at tt (and
        tau_error_pct = 22.5), 3.81 at ff_hot, and no figure at ss_cold,
        where the loop gain is below 1 (`signoff sim signoff/ascfbosc.toml
