@@ -12,6 +12,7 @@ set tests {
     {loop-gain measurement} {tclsh tests/loopgain_known_test.tcl}
     {window counter} {bash tests/run_logic_tests.sh}
     {open core bias} {tclsh tests/open_bias_test.tcl}
+    {flow report reader} {tclsh tests/flow_report_test.tcl}
 }
 
 set totalPassed 0
