@@ -7,6 +7,17 @@ proc fail {message} {
     exit 1
 }
 
+proc read_file {path} {
+    if {![file readable $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Find the tools and the run folder
 foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool not found"
@@ -29,15 +40,6 @@ if {[catch {exec iverilog -g2012 -Wall -s logic_tb -o $image {*}[lmap source $so
 }
 
 # Write a dead oscillator from the typical parameters, with a loop gain of 0.5
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "missing parameter file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 set typical [file join $root tests cases rnm_tt.params]
 set dead [file join $work rnm_dead.params]
 set text [read_file $typical]

@@ -126,9 +126,17 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
      - medium
      - The constraints declare the two clocks asynchronous and bound the
        delay of the window and count crossings.
-     - Rows flow_setup and flow_hold, with the flow not built yet (listed
-       in signoff/pending). The counter testbench runs reset and window
-       tests.
+     - Rows flow_violations, flow_setup and flow_hold. flow/constraint.sdc
+       puts ref_clk and div8 in asynchronous clock groups and bounds the
+       window, count and clear crossings from the launching register's Q
+       pin, which OpenSTA keeps beside the groups while it cuts a bound
+       written between the registers. The stock
+       flow on sky130hd printed violations = 0, setup_slack_ns = 1.3191
+       (slow corner) and hold_slack_ns = 0.1034 (fast corner) with div8 at
+       4.0 ns and a 5% derate, and the report reader found all 19 bounded
+       endpoints timed at both corners (`signoff sim signoff/ascfbosc.toml
+       flow` on a clean clone at commit 68207b0). Row logic_bench covers
+       the reset and window sequences on the model.
    * - 10
      - A counter that is cleared by the synchronised window edge needs div8
        to run. A part that stops oscillating returns the previous good
@@ -137,7 +145,16 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
      - freq_counter clears its div8 counter and synchroniser asynchronously
        from the ref_clk domain before each window opens.
      - tests/freq_counter_tb.sv follows a good window with one where div8
-       is stopped and expects a count of 0.
+       is stopped and expects a count of 0. Row logic_bench drives the
+       counter from the model's div8 and follows good windows with one
+       while test_en is low and one after en has fallen inside a window,
+       each expected to read 0 with done, and runs a dead oscillator (loop
+       gain 0.5) whose windows read 0. It printed failures = 0 and
+       unknown_outputs = 0 (`signoff sim signoff/ascfbosc.toml logic` on a
+       clean clone at commit 68207b0). The planted fault
+       count_clear_in_div8_domain clears the count in the div8 domain
+       instead, and on a patched copy the bench printed failures = 2, the
+       two windows on a stopped div8 returning 38 and 13.
    * - 11
      - osc_ok returns before arm after an en toggle. At ss_cold, from
        steady oscillation with en low from 300 ns to 500 ns, osc_ok rose

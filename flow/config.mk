@@ -12,7 +12,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-# Time and repair both ends of the supply and temperature range
+# Time and repair at the slow and fast corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

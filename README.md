@@ -108,13 +108,14 @@ layout/pierce_core.tcl draws pierce_core in Magic with the kit's device generato
 
 ## Using the project
 
-You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen and KLayout), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. The project does not contain signoff and cannot run without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, with OpenROAD-flow-scripts in $FLOW_HOME), the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. The project does not contain signoff and cannot run without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the counter, then runs the startup bench at tt and prints its figures |
 | `make layout` | draws pierce_core into build/layout |
 | `make test` | builds everything, runs the tests in tests/, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make flow` | runs freq_counter through the stock OpenROAD flow on sky130hd into build/flow and prints its violations and slack (flow/README.md) |
 | `make crossings` | runs each block's shortest bench and the start-up at the crossings of the corner ranges (outside CI, recorded in doc/design_review.rst) |
 
 `bash .ci/run` installs the Debian packages it needs, checks the tools and runs `make test`.

@@ -86,6 +86,10 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Stray files from a control block.** In an ngspice control block `>` redirects output, so a comparison wrote files named after its operand. Control blocks compare with `gt`.
 
+**Crossing bounds dropped by the clock groups.** With ref_clk and div8 in asynchronous clock groups, OpenSTA cut every set_max_delay written between the crossing registers (from clock to clock, cell to cell, or from the clock pin), and left window_meta's D input unconstrained. Each bound now starts at the launching register's Q pin, which OpenSTA treats as the start of an unclocked path, and the flow's report reader fails unless all 19 bounded endpoints are timed at both corners.
+
+**Logic bench stopped in Icarus.** A case statement over a string scenario name stopped vvp with an operand width error, after it had run the wrong scenario. The bench compares the name with if and else.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
