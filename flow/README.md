@@ -48,7 +48,7 @@ ref_clk is 10 ns. div8 is 4.0 ns, the fastest expected rate for a carrier of at 
 
 count is captured four ref_clk cycles after the window closes, and the clear releases one ref_clk cycle before the window rises, so both 10 ns bounds leave at least a cycle of margin.
 
-rst_n also resets the div8 side, and that path stays unbounded under the clock groups. Its release is harmless, because every D input on the div8 side is 0 while the window is low.
+rst_n also resets the div8 side, and that path stays unbounded under the clock groups. Its release is harmless, because every flip-flop there is then 0 and, with the window low, so is its D input.
 
 OpenSTA drops a bound between registers whose clocks are in asynchronous groups. On the synthesised netlist, set_max_delay from clock to clock, from cell to cell, from a clock pin, and with -reset_path or -ignore_clock_latency, all left window_meta's D input unconstrained. A bound from the launching register's Q pin, an internal pin, starts an unclocked path that the clock groups do not cut, and the same endpoint was then timed as a max_delay check. OpenSTA warns for each such pin (STA-1554, not a valid start point) and still applies the bound. The bound covers the data path from Q to D alone, so clock-to-Q comes on top of it (under 1 ns at the slow corner), and -ignore_clock_latency leaves the capture clock's latency out too. constraint.sdc stops with an error when a pin pattern matches nothing, and flow_report.tcl fails unless all 19 bounded endpoints are timed at both corners.
 
