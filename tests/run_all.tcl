@@ -13,6 +13,7 @@ set tests {
     {window counter} {bash tests/run_logic_tests.sh}
     {open core bias} {tclsh tests/open_bias_test.tcl}
     {flow report reader} {tclsh tests/flow_report_test.tcl}
+    {model bench measurements and model} {tclsh tests/model_test.tcl}
 }
 
 set totalPassed 0
