@@ -51,14 +51,15 @@ puts $channel "# rnm_tt.params with the loop gain below 1, written by benches/lo
 puts -nonewline $channel $text
 close $channel
 
-# Run each corner and each pulled frequency; the ss_cold and ff_hot
-# parameter files are not written yet, so the pulls stand in for them
+# Run each corner, two frequencies a few percent off tt, and the dead oscillator
 set cases_dir [file join $root tests cases]
 set runs [list \
-    tt       [file join $cases_dir rnm_tt.params] 0      full \
-    tt_low   [file join $cases_dir rnm_tt.params] -30000 windows \
-    tt_high  [file join $cases_dir rnm_tt.params] 40000  windows \
-    dead     $dead                                0      dead]
+    tt       [file join $cases_dir rnm_tt.params]      0      full \
+    ss_cold  [file join $cases_dir rnm_ss_cold.params] 0      full \
+    ff_hot   [file join $cases_dir rnm_ff_hot.params]  0      full \
+    tt_low   [file join $cases_dir rnm_tt.params]      -30000 windows \
+    tt_high  [file join $cases_dir rnm_tt.params]      40000  windows \
+    dead     $dead                                     0      dead]
 
 set failures 0
 set unknown_outputs 0
