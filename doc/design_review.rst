@@ -135,7 +135,7 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        (slow corner) and hold_slack_ns = 0.1034 (fast corner) with div8 at
        4.0 ns and a 5% derate, and the report reader found all 19 bounded
        endpoints timed at both corners (`signoff sim signoff/ascfbosc.toml
-       flow` on a clean clone at commit 68207b0). Row logic_bench covers
+       flow` on a clean clone at commit 0fcdf9b). Row logic_bench covers
        the reset and window sequences on the model.
    * - 10
      - A counter that is cleared by the synchronised window edge needs div8
@@ -146,15 +146,18 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        from the ref_clk domain before each window opens.
      - tests/freq_counter_tb.sv follows a good window with one where div8
        is stopped and expects a count of 0. Row logic_bench drives the
-       counter from the model's div8 and follows good windows with one
-       while test_en is low and one after en has fallen inside a window,
-       each expected to read 0 with done, and runs a dead oscillator (loop
-       gain 0.5) whose windows read 0. It printed failures = 0 and
-       unknown_outputs = 0 (`signoff sim signoff/ascfbosc.toml logic` on a
-       clean clone at commit 68207b0). The planted fault
-       count_clear_in_div8_domain clears the count in the div8 domain
-       instead, and on a patched copy the bench printed failures = 2, the
-       two windows on a stopped div8 returning 38 and 13.
+       counter from the model's div8 with the tt, ss_cold and ff_hot
+       parameter files, and at tt pulled by -3% and +4%. At each corner it
+       follows good windows with one while test_en is low and one after en
+       has fallen inside a window, each expected to read 0 with done, and
+       it runs a dead oscillator (loop gain 0.5) whose windows read 0. It
+       printed failures = 0 and unknown_outputs = 0 (`signoff sim
+       signoff/ascfbosc.toml logic` on a clean clone at commit 0fcdf9b).
+       The planted fault count_clear_in_div8_domain clears the count in the
+       div8 domain instead. On a patched copy the bench printed
+       failures = 6, the two windows on a stopped div8 at each corner
+       returning the previous count (38 or 39 after a good window, 12 or
+       13 after the window that en cut short).
    * - 11
      - osc_ok returns before arm after an en toggle. At ss_cold, from
        steady oscillation with en low from 300 ns to 500 ns, osc_ok rose

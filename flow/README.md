@@ -23,7 +23,7 @@ run_flow.tcl prints these figures, and fails if a stage fails or a report is mis
 | setup_slack_ns | worst setup, recovery and bound slack over both corners (6_corner_slack.rpt) |
 | hold_slack_ns | worst hold and removal slack over both corners (6_corner_slack.rpt) |
 
-At commit 68207b0 the bench printed violations = 0, setup_slack_ns = 1.3191 (slow corner, the div8 counter) and hold_slack_ns = 0.1034 (fast corner, div8), from `signoff sim signoff/ascfbosc.toml flow` on a clean clone. The worst over both corners agrees with the flow's own finish__timing__setup__ws and finish__timing__hold__ws.
+At commit 0fcdf9b the bench printed violations = 0, setup_slack_ns = 1.3191 (slow corner, the div8 counter) and hold_slack_ns = 0.1034 (fast corner, div8), from `signoff sim signoff/ascfbosc.toml flow` on a clean clone. The worst over both corners agrees with the flow's own finish__timing__setup__ws and finish__timing__hold__ws.
 
 ## Corners
 
