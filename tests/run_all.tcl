@@ -11,6 +11,7 @@ set tests {
     {co-design equations} {tclsh tests/codesign_test.tcl}
     {loop-gain measurement} {tclsh tests/loopgain_known_test.tcl}
     {window counter} {bash tests/run_logic_tests.sh}
+    {logic bench log reader} {tclsh tests/logic_log_test.tcl}
     {open core bias} {tclsh tests/open_bias_test.tcl}
     {flow report reader} {tclsh tests/flow_report_test.tcl}
     {model bench measurements and model} {tclsh tests/model_test.tcl}
