@@ -73,7 +73,16 @@ signoff: netlists logic layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: tests signoff
+# Run the tests beside the sign-off, which leaves cores idle while its longest
+# benches finish, and print their log once both are done
+test: netlists logic layout
+	@mkdir -p build
+	@echo "== tests, logged to build/tests.log"
+	@tclsh tests/run_all.tcl >build/tests.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || status=1; \
+	echo "== tests"; cat build/tests.log; \
+	exit $$status
 
 clean:
 	rm -rf build
