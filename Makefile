@@ -16,6 +16,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 all: netlists logic
 
 include mk/logic.mk
+include mk/datasheet.mk
 
 netlists: $(NETLISTS)
 

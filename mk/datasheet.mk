@@ -1,0 +1,27 @@
+# Datasheet runs and plots, outside CI
+
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := startup supply_ramp loopgain_curve supply_sweep outputs powerdown
+DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)/$(corner).log))
+
+.PHONY: datasheet datasheet-tools datasheet-runs
+
+datasheet: datasheet-runs
+	tclsh datasheet/plots.tcl build/datasheet doc
+	tclsh datasheet/table.tcl runs build/datasheet doc/datasheet.md
+
+# Fail before hours of simulation when a tool is missing
+datasheet-tools:
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not installed (apt-get install gnuplot-nox)"; exit 1; }
+	@gnuplot -e 'set terminal pngcairo' || { echo "datasheet: gnuplot has no pngcairo terminal"; exit 1; }
+	@command -v signoff >/dev/null || { echo "datasheet: signoff is not on PATH"; exit 1; }
+
+datasheet-runs: $(DATASHEET_RUNS)
+
+# One bench at one corner; the commit and the CPU time are kept beside the run
+build/datasheet/%.log: | datasheet-tools netlists logic layout
+	@mkdir -p $(@D)
+	@echo "datasheet run $(*D) at $(*F)"
+	@{ git rev-parse --short HEAD; git diff --quiet HEAD -- benches spice xschem model layout rtl signoff || echo with local changes; } | paste -sd ' ' >build/datasheet/$*.commit
+	@TIMEFORMAT='%R %U %S'; { time signoff sim signoff/ascfbosc.toml $(*D) --corner $(*F) --out build/datasheet/$* >build/datasheet/$*.out 2>&1; } 2>build/datasheet/$*.time || { cat build/datasheet/$*.out; exit 1; }
+	@mv build/datasheet/$*.out $@

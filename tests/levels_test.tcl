@@ -1,0 +1,94 @@
+# Output level and duty-cycle tests
+
+source [file join [file dirname [info script]] .. benches levels.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "pass  $name"
+        incr passed
+    } else {
+        puts "FAIL  $name"
+        incr failed
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            puts "pass  $name ($message)"
+            incr passed
+            return
+        }
+        puts "FAIL  $name: wrong error '$message'"
+    } else {
+        puts "FAIL  $name: no error"
+    }
+    incr failed
+}
+
+# Make a trapezoidal clock with a given duty cycle and 20 ps edges
+proc clock {period duty low high stop step} {
+    set edge 20e-12
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        set phase [expr {fmod($time, $period)}]
+        set width [expr {$duty * $period}]
+        if {$phase < $edge} {
+            set value [expr {$low + ($high - $low) * $phase / $edge}]
+        } elseif {$phase < $width} {
+            set value $high
+        } elseif {$phase < $width + $edge} {
+            set value [expr {$high - ($high - $low) * ($phase - $width) / $edge}]
+        } else {
+            set value $low
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+puts "clock at 25% duty, 0.1 V to 1.7 V"
+lassign [clock 4e-9 0.25 0.1 1.7 100e-9 5e-12] times values
+set duty [levels::duty $times $values 0.9 10e-9 100e-9]
+check "duty 25% within 0.5%" {abs($duty - 0.25) < 0.005}
+lassign [levels::swing $times $values 0.9 10e-9 100e-9] high low
+check "high level 1.7 V" {abs($high - 1.7) < 1e-6}
+check "low level 0.1 V" {abs($low - 0.1) < 1e-6}
+
+puts "clock at 75% duty, so a swapped edge shows"
+lassign [clock 4e-9 0.75 0.1 1.7 100e-9 5e-12] times values
+set duty [levels::duty $times $values 0.9 10e-9 100e-9]
+check "duty 75% within 0.5%" {abs($duty - 0.75) < 0.005}
+
+puts "sine of 0.6 V amplitude about 0.9 V"
+set times {}
+set values {}
+for {set index 0} {$index <= 20000} {incr index} {
+    set time [expr {$index * 5e-12}]
+    lappend times $time
+    lappend values [expr {0.9 + 0.6 * sin(2 * 3.141592653589793 * 1.92e9 * $time)}]
+}
+lassign [levels::swing $times $values 0.9 10e-9 100e-9] high low
+check "sine high 1.5 V within 1 mV" {abs($high - 1.5) < 1e-3}
+check "sine low 0.3 V within 1 mV" {abs($low - 0.3) < 1e-3}
+set duty [levels::duty $times $values 0.9 10e-9 100e-9]
+check "sine duty 50% within 0.2%" {abs($duty - 0.5) < 0.002}
+set duty [levels::duty $times $values 1.2 10e-9 100e-9]
+check "sine above 1.2 V for a third of the cycle" {abs($duty - 1.0 / 3) < 0.003}
+
+puts "no cycles"
+set flat [lrepeat [llength $times] 0.5]
+check_error "flat signal, swing" {levels::swing $times $flat 0.9 10e-9 100e-9} "*fewer than two full cycles*"
+check_error "flat signal, duty" {levels::duty $times $flat 0.9 10e-9 100e-9} "*fewer than two full cycles*"
+check_error "window outside the run" {levels::duty $times $values 0.9 200e-9 300e-9} "*fewer than two full cycles*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
