@@ -12,6 +12,9 @@ set tests {
     {loop-gain measurement} {tclsh tests/loopgain_known_test.tcl}
     {window counter} {bash tests/run_logic_tests.sh}
     {open core bias} {tclsh tests/open_bias_test.tcl}
+    {output levels} {tclsh tests/levels_test.tcl}
+    {datasheet scripts} {tclsh tests/datasheet_scripts_test.tcl}
+    {datasheet tables} {tclsh tests/datasheet_table_test.tcl}
 }
 
 set totalPassed 0

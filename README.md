@@ -15,6 +15,8 @@ ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. A single NMOS transcon
 
 xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FBAR is a Butterworth-Van Dyke bench model (model/fbar.spice), and every value of it is in model/fbar_params.spice.
 
+The user guide, with integration notes, figures and curves, is doc/datasheet.md.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -115,6 +117,7 @@ You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icaru
 | `make sim` | builds the netlists and the counter, then runs the startup bench at tt and prints its figures |
 | `make layout` | draws pierce_core into build/layout |
 | `make test` | builds everything, runs the tests in tests/, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make datasheet` | runs the datasheet benches at the three corners outside CI, then draws the plots in doc/ and writes the run table of doc/datasheet.md (needs gnuplot) |
 | `make crossings` | runs each block's shortest bench and the start-up at the crossings of the corner ranges (outside CI, recorded in doc/design_review.rst) |
 
 `bash .ci/run` installs the Debian packages it needs, checks the tools and runs `make test`.

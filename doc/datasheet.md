@@ -1,0 +1,206 @@
+# ascfbosc datasheet
+
+ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. It sustains oscillation on the parallel resonance of an off-die thin-film bulk acoustic resonator (FBAR) with a single NMOS transconductor (M1) in a Pierce loop, whose C1 and C2 are MIM capacitors. A constant-gm bias sets the core current from one poly resistor, so the loop gain tracks that resistor rather than mobility. A common-source buffer delivers the carrier (lo) to a mixer-like load. A peak detector with a comparator raises osc_ok once the swing at xin is usable. In production test mode a TSPC divide-by-8 prescaler and a SystemVerilog window counter let a logic tester read the frequency as a count against its own 100 MHz clock, without RF equipment.
+
+## Block diagram
+
+```
+                 vdd                                       ref_clk start
+                  |                                          |     |
+ en --> bias_cgm --ib_core--> pierce_core --xin-+--> lo_buffer --lo--+--> mixer-like load
+          |  |                 |  C2   C1  |    |                    |
+          |  +--ib_det--+      |  xin  xout|    +--> peak_detector   +--> prescaler_div8 --div8--> freq_counter --> count, done
+          |             |      +-----------+          |  pk, ref        (test_en)
+          +--ib_cmp--+  +---------------------------> |
+                     +-----------------------------> comparator --> osc_ok
+
+ xin, xout: pads and bond wires to the FBAR
+```
+
+| Block | Function |
+|---|---|
+| bias_cgm | beta multiplier on res_high_po with start-up, power-down, fast-start pulse for the core mirror, and arm (en delayed until the core's DC level has settled) |
+| pierce_core | M1, the PMOS current source M2 with its mirror M3, the triode feedback-bias device from xout to xin, and C1 (xout) and C2 (xin) in cap_mim_m3_1 |
+| lo_buffer | NMOS common source, AC-coupled from xin, with a poly load that tracks its bias |
+| prescaler_div8 | AC-coupled self-biased squarer on lo and three TSPC divide-by-2 stages, all gated by test_en |
+| peak_detector | NMOS follower on xin with a hold capacitor, and a replica follower as the reference |
+| comparator | continuous-time comparator with hysteresis, output gated by en and arm |
+| freq_counter | window counter in SystemVerilog, clocked by ref_clk and div8 |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | one domain, 1.62 V to 1.98 V |
+| en | input | enable, 1.8 V CMOS; low powers every analog block down |
+| test_en | input | runs the squarer and the prescaler; low stops them and their current |
+| xin | analog | FBAR terminal on the C2 side; M1's gate |
+| xout | analog | FBAR terminal on the C1 side; M1's drain |
+| lo | output | carrier to the mixer-like load |
+| div8 | output | carrier divided by 8, full swing, to the counter |
+| osc_ok | output | asserted once the xin swing exceeds the detector threshold, never before arm |
+| ref_clk | input | counter clock from the tester, 100 MHz |
+| start | input | a rising edge opens one count window |
+| rst_n | input | counter reset, active low |
+| count[7:0] | output | div8 cycles counted in a window of 16 ref_clk cycles |
+| done | output | count is valid |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.62 V to 1.98 V |
+| temperature | -40 C to 85 C |
+| sign-off corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) |
+| resonator | the FBAR bench model below, with 0.4 nH of bond wire on each terminal and a 150 fF pad on each die node |
+| lo load | two NMOS switch gates (W 8 um, L 0.15 um, 4 fingers each) with source and drain on a 0.9 V rail, and 40 fF of routing |
+| div8 load | the counter's input and 5 fF |
+| ref_clk | 100 MHz from the tester, only in test mode |
+
+## Resonator model
+
+The FBAR is a Butterworth-Van Dyke network (model/fbar.spice), and every value of it sits in model/fbar_params.spice. The motional resistance and the capacitances scale with the membrane area relative to the reference, so that Rx is fbar_rx_ref / fbar_area and C0 is fbar_c0_ref x fbar_area. Lx follows from Q and Rx at fs, and Cx from Lx at fs.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| fbar_fs | 1.9 GHz | series resonance |
+| fbar_rx_ref | 1 ohm | motional resistance at the reference area |
+| fbar_c0_ref | 1 pF | membrane capacitance at the reference area |
+| fbar_q | 2000 | unloaded Q |
+| fbar_area | 0.25 | membrane area relative to the reference |
+| fbar_lbond | 0.4 nH | bond wire on each terminal |
+| fbar_cpad | 150 fF | pad on each die node |
+| fbar_kick | 0 V | initial charge on Cx; benches that start near steady state set it |
+| fbar_rx | 4 ohm | derived |
+| fbar_c0 | 250 fF | derived |
+| fbar_lx | 670.1 nH | derived, Q Rx / (2 pi fs) |
+| fbar_cx | 10.47 fF | derived, 1 / ((2 pi fs)^2 Lx) |
+
+The parallel resonance of the bare resonator is 1.9394 GHz, and the loop runs between fs and that frequency, near 1.919 GHz in simulation.
+
+## Integration
+
+Connect xin and xout to the two FBAR terminals, xin on the C2 side. The bond wires and pads are part of the loop: C0 and the two bond wires turn inductive above about 8 GHz and form a tank with C1 and C2 near 16 GHz, where M1 still has gain. The resistor in M1's gate damps that mode, and the loop gain of every other zero-phase frequency from 0.2 GHz to 20 GHz stays under 0.5 (parasitic_mode). If your bond wires are longer than 0.4 nH, or your pads larger than 150 fF, rerun the loopgain bench with your values in model/fbar_params.spice before you tape out. Do not connect anything else to xin or xout, because every femtofarad there pulls the frequency and loads the loop.
+
+lo is specified into the mixer-like load above. A heavier load lowers the lo swing, and the function rows hold only for that load. lo is an analog carrier about a DC level, not a logic signal.
+
+Take vdd and vss from one quiet domain. The IP has no regulator of its own, and its frequency moves with supply by the pushing figure in the electrical table.
+
+Hold test_en low whenever en is low. The squarer follows test_en alone, and with en low and test_en high it sits at its switching point and draws about 0.1 mA (see the power-down figures below).
+
+## Operation
+
+### Start-up from en
+
+When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold of 140 mV peak, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once).
+
+![Start-up envelope](datasheet_startup.png)
+
+*Figure 1. Envelope of xin, zero to peak, from en at the three corners, from the startup bench (extracted core, every other block from its schematic). The real-number model's envelope is not yet drawn over it. The runs are listed under Datasheet runs.*
+
+### Start-up from a supply ramp
+
+With en tied to vdd, the IP starts when the supply ramps up. The supply_ramp bench ramps vdd from 0 V over 1 us with en connected to it through 50 ohm, and times osc_ok from the moment the supply passes half its final value. The bias start-up from a 10 us ramp is a row of the electrical table (bias_start_ramp).
+
+### Power-down
+
+With en low every analog block is off. The powerdown bench holds en low from the start and averages the supply current over the second half of a 500 ns transient, so that a false operating point cannot hide a latched state. With test_en also low the current is leakage only.
+
+### Outputs
+
+The outputs bench runs from steady oscillation with test_en raised at 450 ns and measures lo and div8 over the last 100 ns. The lo levels are the mean maximum and minimum of each cycle, and its duty cycle is taken about its own mean. div8's duty cycle is taken at half the supply.
+
+### Production test mode
+
+In test mode you read the frequency as a count against ref_clk:
+
+1. Raise test_en at least 100 ns before the window, with the oscillator running.
+2. Drive ref_clk at 100 MHz and release rst_n.
+3. Give start one rising edge. The window opens two ref_clk cycles later and stays open for exactly 16 ref_clk cycles (160 ns).
+4. done rises four ref_clk cycles after the window closes, and count then holds the number of div8 cycles in the window.
+
+The frequency is f = count x 8 / 160 ns, so one count is 50 MHz (about 2.6% of 1.92 GHz). A running oscillator reads 38 or 39. The window enable crosses into the div8 domain through two flip-flops, which delays both of its edges alike, so the count is within one of f x 160 ns / 8 (test_count). A stopped div8 reads 0, because the div8 side is cleared before each window. The count tells a running oscillator from a dead one or one locked on a spurious mode, and it is not a frequency measurement to ppm.
+
+## Electrical characteristics
+
+Every transistor row simulates the extracted pierce_core, with every other block from its schematic and estimated wire loads between blocks, at the three corners. signoff marks such a row "on the schematic" because a block of its bench is a schematic. Least and greatest are over the corners (and over the 30 mismatch samples at each corner for the mismatch row). Typical is the tt figure, or the mean of the tt samples. The table is written by `tclsh datasheet/table.tcl ci TABLE_MD VALUES_CSV RUN doc/datasheet.md` from the spec/table.md and spec/values.csv of a CI run. Where only the run's table.md was at hand, the typical figure is given only where that table names the tt figure, and a dash stands for the rest.
+
+<!-- begin electrical: written by datasheet/table.tcl -->
+Figures from the clean-clone CI run at commit 416ad1a (`bash .ci/run`), as README.md's Results table gives that run's spec/table.md.
+
+| Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | 1195.4 | 1195.4 | mV | transistors, extracted core | met |
+| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | - | 1359 | mV | transistors, extracted core | met |
+| envelope growth time constant, measured within 400 ns of enable | at most 250 | 31.98 | - | 36.478 | ns | transistors, extracted core | met |
+| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 | - | 5.0248 |  | transistors, extracted core | met |
+| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 | - | 5.1003 |  | transistors, extracted core | met |
+| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | - | 812.16 | mV | transistors, extracted core | met |
+| whole-IP power with every block running | at most 3.5 | 2.6991 | 2.6991 | 2.6991 | mW | transistors, extracted core | met |
+| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 30.513 | - | 57.321 | ppm/V | transistors, extracted core | met |
+| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.37 | 0.626 | 0.626 | counts | transistors, extracted core | met |
+| enable to core bias current within 10% of its settled value | at most 500 | 188.05 | - | 223.66 | ns | transistors, extracted core | met |
+| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 | - | 1.0001 |  | transistors, extracted core | met |
+| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.58172 | - | 0.64369 |  | transistors, extracted core | met |
+| critical gm of the drain-loading equation against simulation | at most 25 | 1.221 | - | 2.101 | % | transistors, extracted core | met |
+| model: enable to 90% of final amplitude | at most 5 | | | | us | model | not yet measured in a CI run (bench model) |
+| model growth time constant against the transistors | at most 20 | | | | % | model | not yet measured in a CI run (bench model) |
+| phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | | | | dBc/Hz | model | not yet measured in a CI run (bench model), stretch |
+| model frequency spread under 10% capacitor tolerance | at most 1000 | | | | ppm | model | not yet measured in a CI run (bench model), stretch |
+| self-checking bench around the model, and the reset test, failures | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
+| outputs unknown after reset in the Icarus reset test | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | | | |  | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | 28.197 | 28.197 | % | transistors, extracted core | missed |
+| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.151 | - | 0.27549 |  | transistors, extracted core | met |
+| rising edges of osc_ok after enable | at least 1, at most 1 | 1 | 1 | 1 |  | transistors, extracted core | met |
+| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | - | 0.77913 | ns | transistors, extracted core | met |
+| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | - | 1046.4 | mV | transistors, extracted core | met |
+| enable to 90% of the core current | at most 100 | 26.53 | - | 67.48 | ns | transistors, extracted core | met |
+<!-- end electrical -->
+
+The return ratio row (loopgain_gm) is missed and stands in signoff/pending. The double-injection return ratio reads below gm1 over the critical gm because M1's gate-drain capacitance returns the xout swing into the break, so the loop-gain figures above read low, not high.
+
+Whole-IP power is held at tt, where the specification states it. At ff_hot it was 4.01 mW in the same run.
+
+## Datasheet runs
+
+The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. They are typical of the extracted core with schematic blocks, as above, and are not rows of the sign-off.
+
+<!-- begin runs: written by datasheet/table.tcl -->
+<!-- end runs -->
+
+## Curves
+
+### Loop gain
+
+The loopgain_curve bench is the loopgain bench with its two curves written out. It breaks the loop between M1's gate (g) and xin by double injection and plots the return ratio, so the oscillation needs a magnitude above 1 at zero phase.
+
+![Loop gain near f_osc](datasheet_loopgain_near.png)
+
+*Figure 2. Return ratio near the oscillation frequency at the three corners, from the loopgain_curve bench.*
+
+![Loop gain from 0.2 GHz to 20 GHz](datasheet_loopgain_wide.png)
+
+*Figure 3. Return ratio from 0.2 GHz to 20 GHz at the three corners, from the loopgain_curve bench. The bond-wire mode shows near 16 GHz.*
+
+### Frequency against supply
+
+The trapezoidal integrator warps a resonance by about -1200 ppm at the 10 ps step, and two separate runs take different steps, so frequencies are compared only on one time axis. The supply_sweep bench holds five copies of the IP and its resonator at 1.62 V, 1.71 V, 1.80 V, 1.89 V and 1.98 V in one deck, and the curve gives each copy's frequency against the 1.80 V copy of the same run.
+
+![Frequency against supply](datasheet_supply.png)
+
+*Figure 4. Frequency change against supply at each corner's process and temperature, from the supply_sweep bench.*
+
+### Phase noise
+
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model bench builds a Leeson estimate from the amplifier's noise in .noise and the loaded Q. The curve is not yet drawn, because the model bench has not run.
+
+## Layout
+
+pierce_core is drawn in Magic (layout/pierce_core.tcl) with the kit's device generators. Its area is 4763 um2, and the clean-clone CI run at commit 416ad1a signs it off alone (signoff/pierce_core.toml) with zero DRC errors, an LVS match and 355 fF of extracted wiring capacitance. C1 and C2 are two units each of one MIM cell, placed A B B A in a row inside a ring of dummy units, with their bottom plates on one metal3 sheet tied to vss.
+
+![pierce_core layout](pierce_core_layout.png)
+
+*Figure 5. pierce_core layout, drawn by `make layout-png` from build/layout/pierce_core.gds.*
