@@ -2,6 +2,8 @@
 
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := startup supply_ramp loopgain_curve supply_sweep outputs powerdown
+# A run is named by the last commit that changed what it simulates
+DATASHEET_INPUTS := benches spice xschem model layout rtl signoff
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)/$(corner).log))
 
 .PHONY: datasheet datasheet-tools datasheet-runs
@@ -22,6 +24,6 @@ datasheet-runs: $(DATASHEET_RUNS)
 build/datasheet/%.log: | datasheet-tools netlists logic layout
 	@mkdir -p $(@D)
 	@echo "datasheet run $(*D) at $(*F)"
-	@{ git rev-parse --short HEAD; git diff --quiet HEAD -- benches spice xschem model layout rtl signoff || echo with local changes; } | paste -sd ' ' >build/datasheet/$*.commit
+	@{ git log -1 --format=%h -- $(DATASHEET_INPUTS); git diff --quiet HEAD -- $(DATASHEET_INPUTS) || echo with local changes; } | paste -sd ' ' >build/datasheet/$*.commit
 	@TIMEFORMAT='%R %U %S'; { time signoff sim signoff/ascfbosc.toml $(*D) --corner $(*F) --out build/datasheet/$* >build/datasheet/$*.out 2>&1; } 2>build/datasheet/$*.time || { cat build/datasheet/$*.out; exit 1; }
 	@mv build/datasheet/$*.out $@
