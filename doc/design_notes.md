@@ -86,6 +86,8 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Stray files from a control block.** In an ngspice control block `>` redirects output, so a comparison wrote files named after its operand. Control blocks compare with `gt`.
 
+**Squarer current with en low.** The powerdown deck read 99 uA at tt with en low and test_en high, against 0.011 uA with test_en low. The squarer's switched rails follow test_en alone, so its self-biased inverters sit at their switching point whenever test_en is high, whatever en is. The circuit is unchanged, and the datasheet asks you to hold test_en low whenever en is low.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
