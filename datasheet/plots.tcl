@@ -71,10 +71,13 @@ foreach corner $runs::corners {
         error "startup at $corner: expected one enable edge, found [llength $edges]"
     }
     set enable [lindex $edges 0]
-    set envelope [measure::envelope $times [measure::column $table v(xin)] $enable [lindex $times end]]
+    set end [lindex $times end]
+    set motional [measure::envelope $times [measure::column $table i(v.xres.vmot)] $enable $end]
+    set xin [measure::envelope $times [measure::column $table v(xin)] [expr {$end - 100e-9}] $end]
+    set scale [expr {[measure::mean [lmap {time amplitude} $xin {set amplitude}]] / [measure::envelope_at $motional $end]}]
     set lines {}
-    foreach {time amplitude} $envelope {
-        lappend lines [format "%.4f %.6g" [expr {($time - $enable) * 1e9}] [expr {$amplitude * 1e3}]]
+    foreach {time amplitude} $motional {
+        lappend lines [format "%.4f %.6g" [expr {($time - $enable) * 1e9}] [expr {$amplitude * $scale * 1e3}]]
     }
     set data [file join $work startup_$corner.dat]
     write_lines $data $lines
@@ -84,9 +87,10 @@ foreach corner $runs::corners {
 }
 gnuplot [string cat $style [format {
 set output "%s"
-set title "Start-up from en: xin envelope, zero to peak (%s)"
+set title "Start-up from en: xin amplitude from the motional current (%s)"
 set xlabel "time from en (ns)"
-set ylabel "xin envelope (mV)"
+set ylabel "xin amplitude, zero to peak (mV)"
+set key bottom right
 set logscale y
 set format y "%%g"
 plot %s

@@ -3,7 +3,7 @@
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := startup supply_ramp loopgain_curve supply_sweep outputs powerdown
 # A run is named by the last commit that changed what it simulates
-DATASHEET_INPUTS := benches spice xschem model layout rtl signoff
+DATASHEET_INPUTS := benches spice xschem model layout rtl signoff/ascfbosc.toml signoff/ascfbosc.limits.toml
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)/$(corner).log))
 
 .PHONY: datasheet datasheet-tools datasheet-runs
@@ -27,3 +27,10 @@ build/datasheet/%.log: | datasheet-tools netlists logic layout
 	@{ git log -1 --format=%h -- $(DATASHEET_INPUTS); git diff --quiet HEAD -- $(DATASHEET_INPUTS) || echo with local changes; } | paste -sd ' ' >build/datasheet/$*.commit
 	@TIMEFORMAT='%R %U %S'; { time signoff sim signoff/ascfbosc.toml $(*D) --corner $(*F) --out build/datasheet/$* >build/datasheet/$*.out 2>&1; } 2>build/datasheet/$*.time || { cat build/datasheet/$*.out; exit 1; }
 	@mv build/datasheet/$*.out $@
+
+# Rewrite the electrical table from a CI run's spec folder; name the run in CI_RUN
+CI_SPEC ?= build/signoff/ascfbosc/spec
+.PHONY: datasheet-table
+datasheet-table:
+	@test -n "$(CI_RUN)" || { echo "datasheet-table: set CI_RUN to the run, for example CI_RUN='the clean-clone CI run at commit 1234abc'"; exit 1; }
+	tclsh datasheet/table.tcl ci $(CI_SPEC)/table.md $(CI_SPEC)/values.csv "$(CI_RUN)" doc/datasheet.md

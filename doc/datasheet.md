@@ -76,7 +76,7 @@ The FBAR is a Butterworth-Van Dyke network (model/fbar.spice), and every value o
 | fbar_lx | 670.1 nH | derived, Q Rx / (2 pi fs) |
 | fbar_cx | 10.47 fF | derived, 1 / ((2 pi fs)^2 Lx) |
 
-The parallel resonance of the bare resonator is 1.9394 GHz, and the loop runs between fs and that frequency, near 1.919 GHz in simulation.
+The parallel resonance of the bare resonator is 1.9394 GHz. The loop runs between fs and that frequency, at 1.9197 GHz at tt in the loop-gain bench, an AC analysis that the trapezoidal warp does not touch.
 
 ## Integration
 
@@ -114,16 +114,16 @@ The outputs bench runs from steady oscillation with test_en raised at 450 ns and
 
 In test mode you read the frequency as a count against ref_clk:
 
-1. Raise test_en at least 100 ns before the window, with the oscillator running.
+1. With the oscillator running, raise test_en. The testmode bench raises it 100 ns before start.
 2. Drive ref_clk at 100 MHz and release rst_n.
-3. Give start one rising edge. The window opens two ref_clk cycles later and stays open for exactly 16 ref_clk cycles (160 ns).
-4. done rises four ref_clk cycles after the window closes, and count then holds the number of div8 cycles in the window.
+3. Give start one rising edge. The window opens on the third ref_clk edge that sees start high and stays open for exactly 16 ref_clk cycles (160 ns).
+4. done rises four ref_clk cycles after the window closes, and count then holds the number of div8 cycles in the window. Another rising edge of start begins a new window.
 
 The frequency is f = count x 8 / 160 ns, so one count is 50 MHz (about 2.6% of 1.92 GHz). A running oscillator reads 38 or 39. The window enable crosses into the div8 domain through two flip-flops, which delays both of its edges alike, so the count is within one of f x 160 ns / 8 (test_count). A stopped div8 reads 0, because the div8 side is cleared before each window. The count tells a running oscillator from a dead one or one locked on a spurious mode, and it is not a frequency measurement to ppm.
 
 ## Electrical characteristics
 
-Every transistor row simulates the extracted pierce_core, with every other block from its schematic and estimated wire loads between blocks, at the three corners. signoff marks such a row "on the schematic" because a block of its bench is a schematic. Least and greatest are over the corners (and over the 30 mismatch samples at each corner for the mismatch row). Typical is the tt figure, or the mean of the tt samples. The table is written by `tclsh datasheet/table.tcl ci TABLE_MD VALUES_CSV RUN doc/datasheet.md` from the spec/table.md and spec/values.csv of a CI run. Where only the run's table.md was at hand, the typical figure is given only where that table names the tt figure, and a dash stands for the rest.
+Every transistor row simulates the extracted pierce_core, with every other block from its schematic and estimated wire loads between blocks, at the three corners. signoff marks such a row "on the schematic" because a block of its bench is a schematic. Least and greatest are over the corners (and over the 30 mismatch samples at each corner for the mismatch row). Typical is the tt figure, or the mean of the tt samples. `make datasheet-table CI_RUN='...'` rewrites the table from the spec/table.md and spec/values.csv that a CI run leaves in build/signoff/ascfbosc/spec. The table below was written from the run's table.md alone, which names the tt figure only where it is the worst, so a dash stands for the other typical figures.
 
 <!-- begin electrical: written by datasheet/table.tcl -->
 Figures from the clean-clone CI run at commit 416ad1a (`bash .ci/run`), as README.md's Results table gives that run's spec/table.md.
@@ -203,4 +203,4 @@ pierce_core is drawn in Magic (layout/pierce_core.tcl) with the kit's device gen
 
 ![pierce_core layout](pierce_core_layout.png)
 
-*Figure 5. pierce_core layout, drawn by `make layout-png` from build/layout/pierce_core.gds.*
+*Figure 5. pierce_core layout, drawn by `make layout-png` at commit e63ecef, the last commit that changed layout/pierce_core.tcl.*
