@@ -62,3 +62,47 @@ proc levels::duty {times values level from to} {
     }
     return [expr {$high / ($last - $first)}]
 }
+
+# Mean level at the middle of each high and each low phase, between
+# crossings of a level, so that edge glitches and overshoot stay out
+proc levels::plateaus {times values level from to} {
+    lassign [measure::window $times $values $from $to] windowTimes windowValues
+    set edges [lsort -real [concat \
+        [measure::crossings $windowTimes $windowValues $level rise] \
+        [measure::crossings $windowTimes $windowValues $level fall]]]
+    if {[llength $edges] < 5} {
+        error "fewer than two full cycles between $from and $to"
+    }
+    set highs {}
+    set lows {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set middle [expr {($start + $stop) / 2.0}]
+        set value [value_at $windowTimes $windowValues $middle]
+        if {$value > $level} {
+            lappend highs $value
+        } else {
+            lappend lows $value
+        }
+    }
+    if {[llength $highs] == 0 || [llength $lows] == 0} {
+        error "no high or no low phase between $from and $to"
+    }
+    return [list [measure::mean $highs] [measure::mean $lows]]
+}
+
+# Linear interpolation of a sampled signal at one time
+proc levels::value_at {times values when} {
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time >= $when} {
+            if {$time == $previousTime} {
+                return $value
+            }
+            return [expr {$previousValue + ($value - $previousValue) * ($when - $previousTime) / ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "time $when lies after the last sample"
+}

@@ -29,7 +29,7 @@ measure::figure lo_ghz [expr {[measure::frequency $times $lo $from $end] / 1e9}]
 
 # Prescaled clock about half the supply
 set div8 [measure::column $table v(div8)]
-lassign [levels::swing $times $div8 [expr {$vdd / 2}] $from $end] divHigh divLow
+lassign [levels::plateaus $times $div8 [expr {$vdd / 2}] $from $end] divHigh divLow
 measure::figure div8_high_v $divHigh %.4f
 measure::figure div8_low_v $divLow %.4f
 measure::figure div8_duty_pct [expr {100 * [levels::duty $times $div8 [expr {$vdd / 2}] $from $end]}] %.2f

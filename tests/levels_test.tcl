@@ -84,11 +84,32 @@ check "sine duty 50% within 0.2%" {abs($duty - 0.5) < 0.002}
 set duty [levels::duty $times $values 1.2 10e-9 100e-9]
 check "sine above 1.2 V for a third of the cycle" {abs($duty - 1.0 / 3) < 0.003}
 
+puts "clock with 100 mV glitches after each edge"
+lassign [clock 4e-9 0.4 0.0 1.8 100e-9 5e-12] times values
+set glitched {}
+foreach time $times value $values {
+    set phase [expr {fmod($time, 4e-9)}]
+    if {($phase > 0.05e-9 && $phase < 0.15e-9) || ($phase > 1.65e-9 && $phase < 1.75e-9)} {
+        set value [expr {$value > 0.9 ? $value + 0.1 : $value - 0.1}]
+    }
+    lappend glitched $value
+}
+lassign [levels::plateaus $times $glitched 0.9 10e-9 100e-9] high low
+check "plateau high 1.8 V, not the glitch" {abs($high - 1.8) < 1e-6}
+check "plateau low 0 V, not the glitch" {abs($low) < 1e-6}
+lassign [levels::swing $times $glitched 0.9 10e-9 100e-9] high low
+check "cycle extremes do see the glitch" {abs($high - 1.9) < 1e-6 && abs($low + 0.1) < 1e-6}
+lassign [clock 4e-9 0.4 0.3 1.5 100e-9 5e-12] times values
+lassign [levels::plateaus $times $values 0.9 10e-9 100e-9] high low
+check "plateaus of 0.3 V and 1.5 V in order" {abs($high - 1.5) < 1e-6 && abs($low - 0.3) < 1e-6}
+
 puts "no cycles"
 set flat [lrepeat [llength $times] 0.5]
 check_error "flat signal, swing" {levels::swing $times $flat 0.9 10e-9 100e-9} "*fewer than two full cycles*"
 check_error "flat signal, duty" {levels::duty $times $flat 0.9 10e-9 100e-9} "*fewer than two full cycles*"
 check_error "window outside the run" {levels::duty $times $values 0.9 200e-9 300e-9} "*fewer than two full cycles*"
+check_error "flat signal, plateaus" {levels::plateaus $times $flat 0.9 10e-9 100e-9} "*fewer than two full cycles*"
+check_error "time after the last sample" {levels::value_at {0 1} {0 1} 2} "*after the last sample*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
