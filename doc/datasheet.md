@@ -96,7 +96,7 @@ When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so 
 
 ![Start-up envelope](datasheet_startup.png)
 
-*Figure 1. Envelope of xin, zero to peak, from en at the three corners, from the startup bench (extracted core, every other block from its schematic). The real-number model's envelope is not yet drawn over it. The runs are listed under Datasheet runs.*
+*Figure 1. Amplitude at xin, zero to peak, from en at the three corners, from the startup bench. It is the envelope of the FBAR model's motional current, scaled to xin's swing over the last 100 ns of the run, because xin's DC level still moves while the oscillation is small. The real-number model's envelope is not yet drawn over it. The runs and their commits are listed under Datasheet runs.*
 
 ### Start-up from a supply ramp
 
@@ -108,7 +108,7 @@ With en low every analog block is off. The powerdown bench holds en low from the
 
 ### Outputs
 
-The outputs bench runs from steady oscillation with test_en raised at 450 ns and measures lo and div8 over the last 100 ns. The lo levels are the mean maximum and minimum of each cycle, and its duty cycle is taken about its own mean. div8's duty cycle is taken at half the supply.
+The outputs bench starts the resonator at about 30% of its steady amplitude, raises test_en at 450 ns and measures lo and div8 from 500 ns to 600 ns. The lo levels are the mean maximum and minimum of each cycle, and its duty cycle is taken about its own mean. div8's levels are taken at the middle of each high and low phase, clear of the glitches that the divider stages couple into it at their edges, and its duty cycle at half the supply.
 
 ### Production test mode
 
@@ -166,7 +166,7 @@ Whole-IP power is held at tt, where the specification states it. At ff_hot it wa
 
 ## Datasheet runs
 
-The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. They are typical of the extracted core with schematic blocks, as above, and are not rows of the sign-off.
+The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. Every one simulates the extracted core with the other blocks from their schematics, as above, and none is a row of the sign-off.
 
 <!-- begin runs: written by datasheet/table.tcl -->
 <!-- end runs -->
@@ -179,11 +179,11 @@ The loopgain_curve bench is the loopgain bench with its two curves written out. 
 
 ![Loop gain near f_osc](datasheet_loopgain_near.png)
 
-*Figure 2. Return ratio near the oscillation frequency at the three corners, from the loopgain_curve bench.*
+*Figure 2. Return ratio near the oscillation frequency at the three corners, from the loopgain_curve bench (runs under Datasheet runs).*
 
 ![Loop gain from 0.2 GHz to 20 GHz](datasheet_loopgain_wide.png)
 
-*Figure 3. Return ratio from 0.2 GHz to 20 GHz at the three corners, from the loopgain_curve bench. The bond-wire mode shows near 16 GHz.*
+*Figure 3. Return ratio from 0.2 GHz to 20 GHz at the three corners, from the loopgain_curve bench (runs under Datasheet runs). The logarithmic sweep steps over the narrow resonance near 1.92 GHz, which Figure 2 resolves. The bond-wire mode peaks near 16.5 GHz, above the frequency where its phase crosses zero.*
 
 ### Frequency against supply
 
@@ -191,7 +191,7 @@ The trapezoidal integrator warps a resonance by about -1200 ppm at the 10 ps ste
 
 ![Frequency against supply](datasheet_supply.png)
 
-*Figure 4. Frequency change against supply at each corner's process and temperature, from the supply_sweep bench.*
+*Figure 4. Frequency change against supply at each corner's process and temperature, from the supply_sweep bench (runs under Datasheet runs).*
 
 ### Phase noise
 
