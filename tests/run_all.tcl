@@ -15,6 +15,7 @@ set tests {
     {output levels} {tclsh tests/levels_test.tcl}
     {datasheet scripts} {tclsh tests/datasheet_scripts_test.tcl}
     {datasheet tables} {tclsh tests/datasheet_table_test.tcl}
+    {model bench measurements and model} {tclsh tests/model_test.tcl}
 }
 
 set totalPassed 0
