@@ -1,7 +1,7 @@
 # Datasheet runs and plots, outside CI
 
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_BENCHES := startup supply_ramp loopgain_curve supply_sweep outputs powerdown
+DATASHEET_BENCHES := startup supply_ramp loopgain_curve supply_sweep outputs powerdown model
 # A run is named by the last commit that changed what it simulates
 DATASHEET_INPUTS := benches spice xschem model layout rtl signoff/ascfbosc.toml signoff/ascfbosc.limits.toml
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)/$(corner).log))
