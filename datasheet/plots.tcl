@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] runs.tcl]
 
-set plotNames {startup loopgain supply}
+set plotNames {startup loopgain supply phase_noise}
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh datasheet/plots.tcl RUNS_FOLDER PNG_FOLDER \[[join $plotNames { | }] ...\]"
     exit 2
@@ -83,18 +83,33 @@ foreach corner $runs::corners {
     write_lines $data $lines
     set detect [runs::figure $base startup $corner detect_ns]
     lappend plots [format {"%s" using 1:2 with lines ls %d title "%s, osc_ok at %.0f ns"} $data $index $corner $detect]
+
+    # The model starts from the resonator's thermal noise, not from the enable kick
+    set trace [file join [runs::folder $base model $corner] model_envelope.txt]
+    set model [measure::read_table $trace]
+    set lines {}
+    foreach time [measure::column $model time_ns] amplitude [measure::column $model envelope_v] {
+        if {$amplitude > 0} {
+            lappend lines [format "%.1f %.6g" [expr {$time - $runs::model_enable_ns}] [expr {$amplitude * 1e3}]]
+        }
+    }
+    set data [file join $work model_$corner.dat]
+    write_lines $data $lines
+    lappend plots [format {"%s" using 1:2 with lines ls %d dt 2 title "%s, model"} $data $index $corner]
     incr index
 }
 gnuplot [string cat $style [format {
 set output "%s"
-set title "Start-up from en: xin amplitude from the motional current (%s)"
+set title "Start-up from en: xin amplitude, transistors (solid) and model (dashed) (%s)"
 set xlabel "time from en (ns)"
 set ylabel "xin amplitude, zero to peak (mV)"
 set key bottom right
 set logscale y
 set format y "%%g"
+set xrange [0:2500]
+set yrange [0.001:3000]
 plot %s
-} [file join $output datasheet_startup.png] [run_label $base startup] [join $plots ", "]]]
+} [file join $output datasheet_startup.png] "[run_label $base startup]; [run_label $base model]" [join $plots ", "]]]
 }
 
 # Loop gain near f_osc and over the wide sweep
@@ -167,7 +182,30 @@ plot %s
 } [file join $output datasheet_supply.png] [run_label $base supply_sweep] [join $plots ", "]]]
 }
 
-set files {startup datasheet_startup.png loopgain {datasheet_loopgain_near.png datasheet_loopgain_wide.png} supply datasheet_supply.png}
+# Leeson phase-noise estimate of the model bench
+proc plot_phase_noise {base output work style} {
+puts "phase-noise estimate"
+set plots {}
+set index 1
+foreach corner $runs::corners {
+    set path [file join [runs::folder $base model $corner] model_phase_noise.txt]
+    set table [measure::read_table $path]
+    set at100k [runs::figure $base model $corner pn_100k_dbc]
+    lappend plots [format {"%s" using 1:2 with lines ls %d title "%s, %.1f dBc/Hz at 100 kHz"} $path $index $corner $at100k]
+    incr index
+}
+gnuplot [string cat $style [format {
+set output "%s"
+set title "Phase noise, a Leeson estimate from .noise and the loaded Q (%s)"
+set xlabel "offset from the carrier (Hz)"
+set ylabel "L(f) (dBc/Hz)"
+set logscale x
+set format x "%%.0s%%c"
+plot %s
+} [file join $output datasheet_phase_noise.png] [run_label $base model] [join $plots ", "]]]
+}
+
+set files {startup datasheet_startup.png loopgain {datasheet_loopgain_near.png datasheet_loopgain_wide.png} supply datasheet_supply.png phase_noise datasheet_phase_noise.png}
 foreach name $selected {
     plot_$name $base $output $work $style
     foreach file [dict get $files $name] {

@@ -4,6 +4,9 @@ source [file join [file dirname [info script]] .. benches measure.tcl]
 
 namespace eval runs {
     variable corners {tt ss_cold ff_hot}
+
+    # The model's testbench raises en at 10 ns
+    variable model_enable_ns 10.0
 }
 
 # Folder that signoff sim wrote for one bench at one corner

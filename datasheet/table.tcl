@@ -210,6 +210,8 @@ proc table::runs {base} {
         outputs div8_low_v "div8 low level" V %.3f
         outputs div8_duty_pct "div8 duty cycle at half the supply" % %.1f
         outputs div8_mhz "div8 frequency" MHz %.2f
+        model detect_ns "model: en to osc_ok, from thermal noise" ns %.0f
+        model model_tau_ns "model: growth time constant" ns %.1f
     }
     set header "| Figure | Bench | [join $runs::corners { | }] | Unit |"
     set lines [list $header "|---|---|[string repeat ---| [llength $runs::corners]]---|"]

@@ -96,7 +96,7 @@ When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so 
 
 ![Start-up envelope](datasheet_startup.png)
 
-*Figure 1. Amplitude at xin, zero to peak, from en at the three corners, from the startup bench. It is the envelope of the FBAR model's motional current, scaled to xin's swing over the last 100 ns of the run, because xin's DC level still moves while the oscillation is small. The real-number model's envelope is not yet drawn over it. The runs and their commits are listed under Datasheet runs.*
+*Figure 1. Amplitude at xin, zero to peak, from en at the three corners, from the startup bench. It is the envelope of the FBAR model's motional current, scaled to xin's swing over the last 100 ns of the run, because xin's DC level still moves while the oscillation is small. The dashed curves are the real-number model at the same corner (model bench). The model starts from the resonator's thermal noise, a few microvolts, rather than from the enable kick, so it reaches its final amplitude later than the transistors. The runs and their commits are listed under Datasheet runs.*
 
 ### Start-up from a supply ramp
 
@@ -195,7 +195,11 @@ The trapezoidal integrator warps a resonance by about -1200 ppm at the 10 ps ste
 
 ### Phase noise
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model bench builds a Leeson estimate from the amplifier's noise in .noise and the loaded Q. The curve is not yet drawn, because the model bench has not run.
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model bench evaluates Leeson's equation with the amplifier's noise factor and flicker corner from .noise of the core at its operating point, the loaded Q from the loop analysis and the signal power of the steady swing. It is not a simulated spectrum, and it gates nothing (phase_noise is a stretch row).
+
+![Phase-noise estimate](datasheet_phase_noise.png)
+
+*Figure 5. Leeson phase-noise estimate at the three corners, from the model bench (runs under Datasheet runs).*
 
 ## Layout
 
@@ -203,4 +207,4 @@ pierce_core is drawn in Magic (layout/pierce_core.tcl) with the kit's device gen
 
 ![pierce_core layout](pierce_core_layout.png)
 
-*Figure 5. pierce_core layout, drawn by `make layout-png` at commit e63ecef, the last commit that changed layout/pierce_core.tcl.*
+*Figure 6. pierce_core layout, drawn by `make layout-png` at commit e63ecef, the last commit that changed layout/pierce_core.tcl.*
