@@ -88,6 +88,8 @@ Each entry is a failure met while designing ascfbosc, with its cause and the fix
 
 **Squarer current with en low.** The powerdown deck read 99 uA at tt with en low and test_en high, against 0.011 uA with test_en low. The squarer's switched rails follow test_en alone, so its self-biased inverters sit at their switching point whenever test_en is high, whatever en is. The circuit is unchanged, and the datasheet asks you to hold test_en low whenever en is low.
 
+**Stopped prescaler draws 3.5 uA at ss_cold.** With en and test_en both low, the powerdown deck read 3.5 uA at ss_cold, 0.92 uA at ff_hot and 0.011 uA at tt. An operating point of the same deck at ss_cold put nearly all of it in prescaler_div8, in six devices of about 0.97 uA each. The state of the stopped stages that causes it was not examined further, the circuit is unchanged, and the datasheet gives the figure at each corner.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
