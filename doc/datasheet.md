@@ -104,7 +104,7 @@ With en tied to vdd, the IP starts when the supply ramps up. The supply_ramp ben
 
 ### Power-down
 
-With en low every analog block is off. The powerdown bench holds en low from the start and averages the supply current over the second half of a 500 ns transient, so that a false operating point cannot hide a latched state. With test_en also low the current is a few nanoamperes at tt. At ss_cold it is some hundred times larger, and nearly all of it flows in the stopped prescaler stages (see the table under Datasheet runs).
+With en low every analog block is off. The powerdown bench holds en low from the start and averages the supply current over the second half of a 500 ns transient, so that a false operating point cannot hide a latched state. With test_en also low the current is a few nanoamperes at tt. At ss_cold it is about 300 times larger, and nearly all of it flows in the stopped prescaler stages (see the table under Datasheet runs).
 
 ### Outputs
 
