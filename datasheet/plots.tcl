@@ -100,14 +100,14 @@ foreach corner $runs::corners {
 }
 gnuplot [string cat $style [format {
 set output "%s"
-set title "Start-up from en: xin amplitude, transistors (solid) and model (dashed) (%s)"
+set title "Start-up from en: xin amplitude, transistors (solid) and model (dashed)\n%s"
 set xlabel "time from en (ns)"
 set ylabel "xin amplitude, zero to peak (mV)"
 set key bottom right
 set logscale y
 set format y "%%g"
-set xrange [0:2500]
-set yrange [0.001:3000]
+set xrange [0:800]
+set yrange [0.01:3000]
 plot %s
 } [file join $output datasheet_startup.png] "[run_label $base startup]; [run_label $base model]" [join $plots ", "]]]
 }
@@ -129,7 +129,7 @@ foreach {span file scale} {near loopgain_near.txt "set xrange \[1.88:1.96\]" wid
     gnuplot [string cat $style [format {
 set output "%s"
 %s
-set multiplot layout 2,1 title "Return ratio by double injection at the g to xin break (%s)"
+set multiplot layout 2,1 title "Return ratio by double injection at the g to xin break\n%s"
 set ylabel "magnitude"
 set format x ""
 set xlabel ""
@@ -174,7 +174,7 @@ foreach corner $runs::corners {
 }
 gnuplot [string cat $style [format {
 set output "%s"
-set title "Frequency against supply, five copies on one time axis (%s)"
+set title "Frequency against supply, five copies on one time axis\n%s"
 set xlabel "vdd (V)"
 set ylabel "frequency change from 1.80 V (ppm)"
 set xrange [1.6:2.0]
@@ -196,7 +196,7 @@ foreach corner $runs::corners {
 }
 gnuplot [string cat $style [format {
 set output "%s"
-set title "Phase noise, a Leeson estimate from .noise and the loaded Q (%s)"
+set title "Phase noise, a Leeson estimate from .noise and the loaded Q\n%s"
 set xlabel "offset from the carrier (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x

@@ -18,14 +18,20 @@ proc runs::folder {base bench corner} {
     return $path
 }
 
-# Figures that a run printed, as "name = number" lines of the deck's log and
-# the post script's log. The summary that signoff sim prints is rounded.
+# Figures that a run printed, as "name = number" lines of the deck's or the
+# command's log and the post script's log. The summary that signoff sim
+# prints is rounded.
 proc runs::figures {base bench corner} {
     set folder [folder $base $bench $corner]
     set result [dict create]
-    set logs [lmap name {run.log post.log} {file join $folder $name}]
-    if {![file readable [lindex $logs 0]]} {
-        error "no log [lindex $logs 0]"
+    set logs {}
+    foreach name {run.log command.log post.log} {
+        if {[file readable [file join $folder $name]]} {
+            lappend logs [file join $folder $name]
+        }
+    }
+    if {[llength $logs] == 0} {
+        error "no run.log or command.log in $folder"
     }
     foreach path $logs {
         if {![file readable $path]} {

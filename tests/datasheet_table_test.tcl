@@ -127,6 +127,12 @@ check_error "figure printed twice" {runs::figures $base swing tt} "*printed edge
 write_file [file join $run post.log] "detect_ns = nan\n"
 check_error "figure that is not a number" {runs::figures $base swing tt} "*is not a number*"
 check_error "no commit record" {runs::stamp $base swing tt} "*no commit record*"
+set command [file join $base model tt spec model tt]
+file mkdir $command
+write_file [file join $command command.log] "model bench at tt\npn_100k_dbc = -115.12\n"
+check "command bench figures read" {[runs::figure $base model tt pn_100k_dbc] == -115.12}
+file delete [file join $command command.log]
+check_error "run without a log" {runs::figures $base model tt} "*no run.log or command.log*"
 
 file delete -force $folder
 puts "$passed passed, $failed failed"
