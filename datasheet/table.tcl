@@ -160,7 +160,7 @@ proc table::source {figure} {
 proc table::electrical {config tablePath valuesPath} {
     set status [status_table $tablePath]
     set values [expr {$valuesPath eq "" ? [dict create] : [values_csv $valuesPath]}]
-    set lines [list "| Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |" "|---|---|---|---|---|---|---|---|"]
+    set lines [list "| Row | Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |" "|---|---|---|---|---|---|---|---|---|"]
     foreach row [spec_rows $config] {
         set about [dict get $row about]
         set name [dict get $row name]
@@ -179,7 +179,7 @@ proc table::electrical {config tablePath valuesPath} {
             if {[dict exists $row stretch] && [dict get $row stretch]} {
                 append state ", stretch"
             }
-            lappend lines "| $about | [limit $row] | | | | $unit | [source [dict get $row figure]] | $state |"
+            lappend lines "| $name | $about | [limit $row] | | | | $unit | [source [dict get $row figure]] | $state |"
             continue
         }
         if {[dict exists $values $name]} {
@@ -189,7 +189,7 @@ proc table::electrical {config tablePath valuesPath} {
             set greatest [dict get $cells greatest]
             set typical [expr {[dict get $cells where] eq "tt" ? [dict get $cells worst] : "-"}]
         }
-        lappend lines "| $about | [limit $row] | $least | $typical | $greatest | $unit | [source [dict get $row figure]] | [dict get $cells status] |"
+        lappend lines "| $name | $about | [limit $row] | $least | $typical | $greatest | $unit | [source [dict get $row figure]] | [dict get $cells status] |"
     }
     return [join $lines \n]
 }

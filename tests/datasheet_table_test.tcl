@@ -38,11 +38,12 @@ proc write_file {path text} {
     close $channel
 }
 
-# Find a table line by its first cell
+# Find a table line by its description, dropping the row name
 proc table_line {text about} {
     foreach line [split $text \n] {
-        if {[string match "| $about |*" $line]} {
-            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 1] eq $about} {
+            return [lrange $cells 1 end]
         }
     }
     return ""
@@ -76,6 +77,7 @@ set noise [table_line $text "phase noise"]
 check "model row left for a CI run" {[lindex $noise 7] eq "not yet measured in a CI run (bench model), stretch" && [lindex $noise 2] eq ""}
 check "model row source" {[lindex $noise 6] eq "model"}
 check "status is signoff's" {[lindex $gain 7] eq "met"}
+check "row name first" {[string match "*| gain | loop gain |*" $text] && [string match "*| gain_mismatch | loop gain in every sample |*" $text]}
 
 puts "electrical table from table.md alone"
 set text [table::electrical $config [file join $cases table.md] ""]

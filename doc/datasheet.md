@@ -128,36 +128,36 @@ Every transistor row simulates the extracted pierce_core, with every other block
 <!-- begin electrical: written by datasheet/table.tcl -->
 Figures from the clean-clone CI run at commit 416ad1a (`bash .ci/run`), as README.md's Results table gives that run's spec/table.md.
 
-| Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |
-|---|---|---|---|---|---|---|---|
-| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | 1195.4 | 1195.4 | mV | transistors, extracted core | met |
-| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | - | 1359 | mV | transistors, extracted core | met |
-| envelope growth time constant, measured within 400 ns of enable | at most 250 | 31.98 | - | 36.478 | ns | transistors, extracted core | met |
-| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 | - | 5.0248 |  | transistors, extracted core | met |
-| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 | - | 5.1003 |  | transistors, extracted core | met |
-| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | - | 812.16 | mV | transistors, extracted core | met |
-| whole-IP power with every block running | at most 3.5 | 2.6991 | 2.6991 | 2.6991 | mW | transistors, extracted core | met |
-| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 30.513 | - | 57.321 | ppm/V | transistors, extracted core | met |
-| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.37 | 0.626 | 0.626 | counts | transistors, extracted core | met |
-| enable to core bias current within 10% of its settled value | at most 500 | 188.05 | - | 223.66 | ns | transistors, extracted core | met |
-| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 | - | 1.0001 |  | transistors, extracted core | met |
-| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.58172 | - | 0.64369 |  | transistors, extracted core | met |
-| critical gm of the drain-loading equation against simulation | at most 25 | 1.221 | - | 2.101 | % | transistors, extracted core | met |
-| model: enable to 90% of final amplitude | at most 5 | | | | us | model | not yet measured in a CI run (bench model) |
-| model growth time constant against the transistors | at most 20 | | | | % | model | not yet measured in a CI run (bench model) |
-| phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | | | | dBc/Hz | model | not yet measured in a CI run (bench model), stretch |
-| model frequency spread under 10% capacitor tolerance | at most 1000 | | | | ppm | model | not yet measured in a CI run (bench model), stretch |
-| self-checking bench around the model, and the reset test, failures | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
-| outputs unknown after reset in the Icarus reset test | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 | | | |  | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | 28.197 | 28.197 | % | transistors, extracted core | missed |
-| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.151 | - | 0.27549 |  | transistors, extracted core | met |
-| rising edges of osc_ok after enable | at least 1, at most 1 | 1 | 1 | 1 |  | transistors, extracted core | met |
-| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | - | 0.77913 | ns | transistors, extracted core | met |
-| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | - | 1046.4 | mV | transistors, extracted core | met |
-| enable to 90% of the core current | at most 100 | 26.53 | - | 67.48 | ns | transistors, extracted core | met |
+| Row | Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | 1195.4 | 1195.4 | mV | transistors, extracted core | met |
+| function | LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | - | 1359 | mV | transistors, extracted core | met |
+| envelope_tau | envelope growth time constant, measured within 400 ns of enable | at most 250 | 31.98 | - | 36.478 | ns | transistors, extracted core | met |
+| loop_gain | small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 | - | 5.0248 |  | transistors, extracted core | met |
+| loop_gain_mismatch | small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 | - | 5.1003 |  | transistors, extracted core | met |
+| swing | resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | - | 812.16 | mV | transistors, extracted core | met |
+| power | whole-IP power with every block running | at most 3.5 | 2.6991 | 2.6991 | 2.6991 | mW | transistors, extracted core | met |
+| pushing | frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 30.513 | - | 57.321 | ppm/V | transistors, extracted core | met |
+| test_count | window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.37 | 0.626 | 0.626 | counts | transistors, extracted core | met |
+| bias_start_enable | enable to core bias current within 10% of its settled value | at most 500 | 188.05 | - | 223.66 | ns | transistors, extracted core | met |
+| bias_start_ramp | core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 | - | 1.0001 |  | transistors, extracted core | met |
+| bias_stability | peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.58172 | - | 0.64369 |  | transistors, extracted core | met |
+| codesign_gm | critical gm of the drain-loading equation against simulation | at most 25 | 1.221 | - | 2.101 | % | transistors, extracted core | met |
+| model_startup | model: enable to 90% of final amplitude | at most 5 | | | | us | model | not yet measured in a CI run (bench model) |
+| model_tau | model growth time constant against the transistors | at most 20 | | | | % | model | not yet measured in a CI run (bench model) |
+| phase_noise | phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | | | | dBc/Hz | model | not yet measured in a CI run (bench model), stretch |
+| freq_spread | model frequency spread under 10% capacitor tolerance | at most 1000 | | | | ppm | model | not yet measured in a CI run (bench model), stretch |
+| logic_bench | self-checking bench around the model, and the reset test, failures | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
+| logic_unknown | outputs unknown after reset in the Icarus reset test | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
+| flow_violations | routing and DRC violations after the stock OpenROAD flow | at most 0 | | | |  | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
+| loopgain_gm | return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | 28.197 | 28.197 | % | transistors, extracted core | missed |
+| parasitic_mode | largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.151 | - | 0.27549 |  | transistors, extracted core | met |
+| ok_once | rising edges of osc_ok after enable | at least 1, at most 1 | 1 | 1 | 1 |  | transistors, extracted core | met |
+| toggle_order | osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | - | 0.77913 | ns | transistors, extracted core | met |
+| toggle_function | LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | - | 1046.4 | mV | transistors, extracted core | met |
+| bias_t90 | enable to 90% of the core current | at most 100 | 26.53 | - | 67.48 | ns | transistors, extracted core | met |
 <!-- end electrical -->
 
 The return ratio row (loopgain_gm) is missed and stands in signoff/pending. The double-injection return ratio reads below gm1 over the critical gm because M1's gate-drain capacitance returns the xout swing into the break, so the loop-gain figures above read low, not high.
