@@ -92,7 +92,7 @@ Hold test_en low whenever en is low. The squarer follows test_en alone, and with
 
 ### Start-up from en
 
-When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold of 140 mV peak, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once).
+When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold of 140 mV peak, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs.
 
 ![Start-up envelope](datasheet_startup.png)
 
@@ -100,7 +100,7 @@ When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so 
 
 ### Start-up from a supply ramp
 
-With en tied to vdd, the IP starts when the supply ramps up. The supply_ramp bench ramps vdd from 0 V over 1 us with en connected to it through 50 ohm, and times osc_ok from the moment the supply passes half its final value. The bias start-up from a 10 us ramp is a row of the electrical table (bias_start_ramp).
+You can tie en to vdd, and the IP then starts as the supply ramps up. The supply_ramp bench ramps vdd from 0 V to the corner's supply over 1 us, with en connected to vdd through 50 ohm, and times osc_ok from the moment the supply passes half its final value. Its figures are in the table under Datasheet runs. The bias start-up after a 10 us ramp is a row of the electrical table (bias_start_ramp).
 
 ### Power-down
 
