@@ -210,6 +210,7 @@ proc table::runs {base} {
         outputs div8_low_v "div8 low level" V %.3f
         outputs div8_duty_pct "div8 duty cycle at half the supply" % %.1f
         outputs div8_mhz "div8 frequency" MHz %.2f
+        model threshold_mv "detector threshold at xin, zero to peak, from the model bench's detector run" mV %.0f
         model detect_ns "model: en to osc_ok, from thermal noise" ns %.0f
         model model_tau_ns "model: growth time constant" ns %.1f
     }

@@ -92,7 +92,7 @@ Hold test_en low whenever en is low. The squarer follows test_en alone, and with
 
 ### Start-up from en
 
-When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold of 140 mV peak, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs.
+When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs.
 
 ![Start-up envelope](datasheet_startup.png)
 
