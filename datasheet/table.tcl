@@ -194,32 +194,46 @@ proc table::electrical {config tablePath valuesPath} {
     return [join $lines \n]
 }
 
-# Figures of the datasheet runs, one column a corner, then the runs themselves
-proc table::runs {base} {
-    set figures {
-        powerdown idd_off_ua "supply current, en low, test_en low" uA %.3g
-        powerdown idd_off_test_ua "supply current, en low, test_en high" uA %.3g
-        startup detect_ns "en to osc_ok" ns %.0f
-        startup xin_at_ok_mv "xin envelope when osc_ok rises" mV %.0f
-        supply_ramp detect_ns "supply at half its value to osc_ok, en tied to the supply" ns %.0f
-        supply_ramp lo_pp_mv "lo swing 20 ns after osc_ok, supply ramp" mV %.0f
-        outputs lo_high_v "lo high level" V %.3f
-        outputs lo_low_v "lo low level" V %.3f
-        outputs lo_duty_pct "lo duty cycle about its mean" % %.1f
-        outputs div8_high_v "div8 high level" V %.3f
-        outputs div8_low_v "div8 low level" V %.3f
-        outputs div8_duty_pct "div8 duty cycle at half the supply" % %.1f
-        outputs div8_mhz "div8 frequency" MHz %.2f
-        model threshold_mv "detector threshold at xin, zero to peak, from the model bench's detector run" mV %.0f
-        model detect_ns "model: en to osc_ok, from thermal noise" ns %.0f
-        model model_tau_ns "model: growth time constant" ns %.1f
+# Figures of the datasheet runs: bench, name, description, unit, format, and
+# whether the run must print it
+proc table::default_figures {} {
+    return {
+        powerdown idd_off_ua "supply current, en low, test_en low" uA %.3g must
+        powerdown idd_off_test_ua "supply current, en low, test_en high" uA %.3g must
+        startup detect_ns "en to osc_ok" ns %.0f must
+        startup xin_at_ok_mv "xin envelope when osc_ok rises" mV %.0f must
+        supply_ramp detect_ns "supply at half its value to osc_ok, en tied to the supply" ns %.0f must
+        supply_ramp lo_pp_mv "lo swing 20 ns after osc_ok, supply ramp" mV %.0f must
+        outputs lo_high_v "lo high level" V %.3f must
+        outputs lo_low_v "lo low level" V %.3f must
+        outputs lo_duty_pct "lo duty cycle about its mean" % %.1f must
+        outputs div8_high_v "div8 high level" V %.3f must
+        outputs div8_low_v "div8 low level" V %.3f must
+        outputs div8_duty_pct "div8 duty cycle at half the supply" % %.1f must
+        outputs div8_mhz "div8 frequency" MHz %.2f must
+        model threshold_mv "detector threshold at xin, zero to peak, from the model bench's detector run" mV %.0f may
+        model detect_ns "model: en to osc_ok, from thermal noise" ns %.0f may
+        model model_tau_ns "model: growth time constant" ns %.1f must
+    }
+}
+
+# Table of the datasheet runs, one column a corner, then the runs themselves.
+# A figure marked "may" is printed only when its event happens, such as the
+# model's osc_ok edge, and its cell then says so.
+proc table::runs {base {figures ""} {extra {loopgain_curve supply_sweep}}} {
+    if {$figures eq ""} {
+        set figures [default_figures]
     }
     set header "| Figure | Bench | [join $runs::corners { | }] | Unit |"
     set lines [list $header "|---|---|[string repeat ---| [llength $runs::corners]]---|"]
     set benches {}
-    foreach {bench name about unit format} $figures {
+    foreach {bench name about unit format presence} $figures {
         set cells {}
         foreach corner $runs::corners {
+            if {$presence eq "may" && ![dict exists [runs::figures $base $bench $corner] $name]} {
+                lappend cells "none printed"
+                continue
+            }
             lappend cells [format $format [runs::figure $base $bench $corner $name]]
         }
         lappend lines "| $about | $bench | [join $cells { | }] | $unit |"
@@ -228,7 +242,7 @@ proc table::runs {base} {
         }
     }
     lappend lines "" "| Bench | Corner | Commit | CPU time (s) |" "|---|---|---|---|"
-    foreach bench [concat $benches {loopgain_curve supply_sweep}] {
+    foreach bench [concat $benches $extra] {
         foreach corner $runs::corners {
             lassign [runs::stamp $base $bench $corner] commit time
             if {[llength $time] != 3 || ![string is double -strict [lindex $time 1]] || ![string is double -strict [lindex $time 2]]} {

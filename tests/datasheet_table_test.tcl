@@ -136,6 +136,30 @@ check "command bench figures read" {[runs::figure $base model tt pn_100k_dbc] ==
 file delete [file join $command command.log]
 check_error "run without a log" {runs::figures $base model tt} "*no run.log or command.log*"
 
+puts "run table"
+file delete [file join $base swing tt spec swing tt post.log]
+set figures {swing edges "edges" "" %.0f must swing detect_ns "detection" ns %.1f may}
+foreach corner {tt ss_cold ff_hot} detect {303.5 "" 252.44} {
+    set run [file join $base swing $corner spec swing $corner]
+    file mkdir $run
+    set text "edges = 1\n"
+    if {$detect ne ""} {
+        append text "detect_ns = $detect\n"
+    }
+    write_file [file join $run run.log] $text
+    write_file [file join $base swing $corner.commit] "abc1234\n"
+    write_file [file join $base swing $corner.time] "12.5 10.25 0.75\n"
+}
+set text [table::runs $base $figures {}]
+check "corners in order, absent optional figure marked" {[string match "*| detection | swing | 303.5 | none printed | 252.4 | ns |*" $text]}
+check "CPU time is user plus system" {[string match "*| swing | ss_cold | abc1234 | 11 |*" $text]}
+file delete [file join $base swing ss_cold spec swing ss_cold run.log]
+write_file [file join $base swing ss_cold spec swing ss_cold run.log] "detect_ns = 400\n"
+check_error "absent required figure" {table::runs $base $figures {}} "*ss_cold printed no edges*"
+write_file [file join $base swing ss_cold spec swing ss_cold run.log] "edges = 1\n"
+write_file [file join $base swing tt.time] "12.5\n"
+check_error "garbled time record" {table::runs $base $figures {}} "*not 'real user system'*"
+
 file delete -force $folder
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
