@@ -92,7 +92,7 @@ Hold test_en low whenever en is low. The squarer follows test_en alone, and with
 
 ### Start-up from en
 
-When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs.
+When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs. At ss_cold the model bench's detector run never asserts, so the model gives neither a threshold nor a detection time there, while the transistors assert osc_ok at that corner.
 
 ![Start-up envelope](datasheet_startup.png)
 
@@ -195,7 +195,7 @@ The trapezoidal integrator warps a resonance by about -1200 ppm at the 10 ps ste
 
 ### Phase noise
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model bench evaluates Leeson's equation with the amplifier's noise factor and flicker corner from .noise of the core at its operating point, the loaded Q from the loop analysis and the signal power of the steady swing. It is not a simulated spectrum, and it gates nothing (phase_noise is a stretch row).
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the model bench evaluates Leeson's equation with the amplifier's noise factor and flicker corner from .noise of the core at its operating point, the loaded Q from the loop analysis and the signal power of the steady swing. It is not a simulated spectrum, and it gates nothing (phase_noise is a stretch row). At ss_cold the .noise run gives a flicker corner near 35 MHz, against about 5 MHz at tt and ff_hot, and the estimate at 100 kHz is about 8 dB higher there.
 
 ![Phase-noise estimate](datasheet_phase_noise.png)
 
