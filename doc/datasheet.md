@@ -166,9 +166,51 @@ Whole-IP power is held at tt, where the specification states it. At ff_hot it wa
 
 ## Datasheet runs
 
-The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. Every one simulates the extracted core with the other blocks from their schematics, as above, and none is a row of the sign-off.
+The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. Every one simulates the extracted core with the other blocks from their schematics, as above, and none is a row of the sign-off. The plots are drawn by `tclsh datasheet/plots.tcl build/datasheet doc` and this section by `tclsh datasheet/table.tcl runs build/datasheet doc/datasheet.md`, both of which `make datasheet` runs last. The commit of a run is the last commit that changed what it simulates (benches, netlists, model and configuration). Between the commits below only the model, the output-level script (5c81b49) and the supply_sweep bench's time allowance changed. The powerdown run at tt was made with the same command into another folder and moved into build/datasheet.
 
 <!-- begin runs: written by datasheet/table.tcl -->
+| Figure | Bench | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| supply current, en low, test_en low | powerdown | 0.011 | 3.48 | 0.916 | uA |
+| supply current, en low, test_en high | powerdown | 99 | 9.44 | 279 | uA |
+| en to osc_ok | startup | 303 | 458 | 252 | ns |
+| xin envelope when osc_ok rises | startup | 387 | 318 | 439 | mV |
+| supply at half its value to osc_ok, en tied to the supply | supply_ramp | 744 | 975 | 588 | ns |
+| lo swing 20 ns after osc_ok, supply ramp | supply_ramp | 1193 | 1036 | 1359 | mV |
+| lo high level | outputs | 1.252 | 1.089 | 1.438 | V |
+| lo low level | outputs | 0.072 | 0.058 | 0.087 | V |
+| lo duty cycle about its mean | outputs | 48.9 | 48.9 | 48.5 | % |
+| div8 high level | outputs | 1.800 | 1.621 | 1.980 | V |
+| div8 low level | outputs | 0.001 | 0.000 | 0.002 | V |
+| div8 duty cycle at half the supply | outputs | 51.4 | 51.8 | 51.1 | % |
+| div8 frequency | outputs | 239.66 | 239.69 | 239.76 | MHz |
+| detector threshold at xin, zero to peak, from the model bench's detector run | model | 180 | none printed | 199 | mV |
+| model: en to osc_ok, from thermal noise | model | 345 | none printed | 278 | ns |
+| model: growth time constant | model | 37.1 | 40.4 | 32.8 | ns |
+
+| Bench | Corner | Commit | CPU time (s) |
+|---|---|---|---|
+| powerdown | tt | 54c427b | 251 |
+| powerdown | ss_cold | 5c81b49 | 203 |
+| powerdown | ff_hot | 084de58 | 224 |
+| startup | tt | 54c427b | 235 |
+| startup | ss_cold | 54c427b | 283 |
+| startup | ff_hot | 54c427b | 288 |
+| supply_ramp | tt | fc68069 | 752 |
+| supply_ramp | ss_cold | fc68069 | 829 |
+| supply_ramp | ff_hot | fc68069 | 933 |
+| outputs | tt | 084de58 | 217 |
+| outputs | ss_cold | 5c81b49 | 234 |
+| outputs | ff_hot | 5c81b49 | 238 |
+| model | tt | fc68069 | 414 |
+| model | ss_cold | fc68069 | 219 |
+| model | ff_hot | fc68069 | 295 |
+| loopgain_curve | tt | 54c427b | 14 |
+| loopgain_curve | ss_cold | 54c427b | 9 |
+| loopgain_curve | ff_hot | 54c427b | 11 |
+| supply_sweep | tt | c2c8dc1 | 1899 |
+| supply_sweep | ss_cold | 084de58 | 2449 |
+| supply_sweep | ff_hot | fc68069 | 2317 |
 <!-- end runs -->
 
 ## Curves
