@@ -17,6 +17,7 @@ all: netlists logic
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 netlists: $(NETLISTS)
 

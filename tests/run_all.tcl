@@ -14,6 +14,9 @@ set tests {
     {logic bench log reader} {tclsh tests/logic_log_test.tcl}
     {open core bias} {tclsh tests/open_bias_test.tcl}
     {flow report reader} {tclsh tests/flow_report_test.tcl}
+    {output levels} {tclsh tests/levels_test.tcl}
+    {datasheet scripts} {tclsh tests/datasheet_scripts_test.tcl}
+    {datasheet tables} {tclsh tests/datasheet_table_test.tcl}
     {model bench measurements and model} {tclsh tests/model_test.tcl}
 }
 
