@@ -21,9 +21,23 @@ proc table::spec_rows {path} {
     set current {}
     set folder [file dirname [file dirname [file normalize $path]]]
     set lineNumber 0
+    set open ""
     foreach line [split [read_file $path] \n] {
         incr lineNumber
         set line [string trim $line]
+
+        # Join an array that spans lines until its closing bracket
+        if {$open ne ""} {
+            append open " " $line
+            if {[string index $line 0] ne "\]"} {
+                continue
+            }
+            set line $open
+            set open ""
+        } elseif {[regexp {^\w+\s*=\s*\[$} $line]} {
+            set open $line
+            continue
+        }
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
             lappend rows {*}[spec_rows [file join $folder $included]]
             continue
@@ -45,11 +59,15 @@ proc table::spec_rows {path} {
         if {[regexp {^"(.*)"$} $value -> text]} {
             set value $text
         } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
-            set value [lmap item [split $items ,] {string trim [string trim $item] {"}}]
+            set value [lmap {whole quoted bare} [regexp -all -inline {"([^"]*)"|([^\s,"]+)} $items] {
+                expr {$quoted ne "" ? $quoted : $bare}}]
         } elseif {![string is double -strict $value] && $value ni {true false}} {
             error "$path:$lineNumber: cannot read the value of $key"
         }
         dict set current $key $value
+    }
+    if {$open ne ""} {
+        error "$path: an array is not closed"
     }
     if {$inSpec} {
         lappend rows $current

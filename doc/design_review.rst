@@ -255,12 +255,17 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
      - medium
      - The crossings stay outside CI (`make crossings`). The toggle row runs
        at ss_cold alone from a settled state. testmode raises test_en 100 ns
-       before its window, opens the window at 600 ns once the envelope has
+       before its window, opens the window at 500 ns once the envelope has
        settled, and stops at done. The start-up runs for 800 ns, steady and
-       pushing for 700 ns, and the open-bias test for 400 ns.
+       pushing for 600 ns, and the open-bias test for 400 ns. The model
+       bench simulates blocks rather than the whole IP, and the tests run
+       beside the sign-off.
      - `bash .ci/run` on a clean clone at commit 416ad1a took 28 minutes
-       57 seconds on 8 cores, with the core extracted. The README's run-time
-       table comes from that run.
+       57 seconds on 8 cores, with the core extracted. With the model, logic
+       and flow benches and their faults, the run at commit 33fec3e took 36
+       minutes 14 seconds, over the 30-minute aim, of which 472 s is the
+       fault check, mostly the model bench under its fault at tt. The
+       README's run-time table comes from that run.
 
 Crossings
 ---------

@@ -74,6 +74,11 @@ write_file [file join $folder garbled.csv] "row,where,value,unit,netlist\ngain,t
 check_error "garbled value" {table::values_csv [file join $folder garbled.csv]} "*cannot read*"
 write_file [file join $folder bad.toml] "\[\[spec\]\]\nname = \"a\"\nfigure = \"b.c\"\nabout = \"d\"\nmin = three\n"
 check_error "garbled configuration value" {table::spec_rows [file join $folder bad.toml]} "*cannot read the value of min*"
+write_file [file join $folder spanning.toml] "\[\[spec\]\]\nname = \"a\"\nfigure = \"b.c\"\nabout = \"d\"\nmax = 5\nout_of_reach = \[\n    \"one, with a comma\",\n    \"two\",\n\]\ncorners = \[\"tt\"\]\n"
+set spanning [lindex [table::spec_rows [file join $folder spanning.toml]] 0]
+check "array over several lines, commas inside its strings" {[dict get $spanning out_of_reach] eq {{one, with a comma} two} && [dict get $spanning corners] eq "tt" && [dict get $spanning max] == 5}
+write_file [file join $folder unclosed.toml] "\[\[spec\]\]\nname = \"a\"\nout_of_reach = \[\n    \"one\",\n"
+check_error "array never closed" {table::spec_rows [file join $folder unclosed.toml]} "*array is not closed*"
 write_file [file join $folder nolimit.toml] "\[\[spec\]\]\nname = \"a\"\nfigure = \"b.c\"\nabout = \"d\"\n"
 check_error "row without a limit" {table::limit [lindex [table::spec_rows [file join $folder nolimit.toml]] 0]} "*has no limit*"
 

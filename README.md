@@ -50,42 +50,42 @@ The co-design script model/codesign.tcl implements the total drain loading of Ot
 
 ## Results
 
-The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 416ad1a on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The real-number model, the logic bench and the flow are not built, so their rows are not measured. The rows that are not met stand in signoff/pending with their reasons.
+The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 33fec3e on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The model rows come from the real-number model, whose parameters the model bench takes from block simulations of the same netlists at each corner. The logic and flow rows come from Icarus and the OpenROAD flow, which no transistor corner bears on, so they are printed once, at tt. loopgain_gm is missed and stands in signoff/pending as out of reach after three recorded design attempts (doc/design_notes.md). phase_noise is a stretch row, printed as an estimate, and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | mV | tt | 1195.4 | 1195.4 | met |
-| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | mV | ss_cold | 1034.4 | 1359 | met |
-| envelope growth time constant, measured within 400 ns of enable | at most 250 | 36.478 | ns | ss_cold | 31.98 | 36.478 | met |
-| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 |  | ss_cold | 4.4124 | 5.0248 | met |
-| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 |  | ss_cold sample 4 | 4.1833 | 5.1003 | met |
-| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | mV | ss_cold | 533.15 | 812.16 | met |
-| whole-IP power with every block running | at most 3.5 | 2.6991 | mW | tt | 2.6991 | 2.6991 | met |
-| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 57.321 | ppm/V | ss_cold | 30.513 | 57.321 | met |
-| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.626 | counts | tt | 0.37 | 0.626 | met |
-| enable to core bias current within 10% of its settled value | at most 500 | 223.66 | ns | ss_cold | 188.05 | 223.66 | met |
-| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1.0001 | met |
-| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64369 |  | ff_hot | 0.58172 | 0.64369 | met |
-| critical gm of the drain-loading equation against simulation | at most 25 | 2.101 | % | ff_hot | 1.221 | 2.101 | met |
-| model: enable to 90% of final amplitude | at most 5 |  | us |  |  |  | not measured |
-| model growth time constant against the transistors | at most 20 |  | % |  |  |  | not measured |
-| phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| model frequency spread under 10% capacitor tolerance | at most 1000 |  | ppm |  |  |  | not measured (stretch) |
-| self-checking bench around the model, and the reset test, failures | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | % | tt | 28.197 | 28.197 | missed |
-| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.27549 |  | ff_hot | 0.151 | 0.27549 | met |
-| rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
-| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | ns | ss_cold | 0.77913 | 0.77913 | met |
-| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | mV | ss_cold | 1046.4 | 1046.4 | met |
-| enable to 90% of the core current | at most 100 | 67.48 | ns | ss_cold | 26.53 | 67.48 | met |
+| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | mV | tt | 1195.4 | 1195.4 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | mV | ss_cold | 1034.4 | 1359 | met on the schematic |
+| envelope growth time constant, measured within 400 ns of enable | at most 250 | 36.478 | ns | ss_cold | 31.98 | 36.478 | met on the schematic |
+| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 |  | ss_cold | 4.4124 | 5.0248 | met on the schematic |
+| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 |  | ss_cold sample 4 | 4.1833 | 5.1003 | met on the schematic |
+| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.8 | mV | ss_cold | 532.8 | 811.89 | met on the schematic |
+| whole-IP power with every block running | at most 3.5 | 2.6964 | mW | tt | 2.6964 | 2.6964 | met on the schematic |
+| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 56.351 | ppm/V | ss_cold | 30.837 | 56.351 | met on the schematic |
+| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.626 | counts | tt | 0.37 | 0.626 | met on the schematic |
+| enable to core bias current within 10% of its settled value | at most 500 | 223.66 | ns | ss_cold | 188.05 | 223.66 | met on the schematic |
+| core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1.0001 | met on the schematic |
+| peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64369 |  | ff_hot | 0.58172 | 0.64369 | met on the schematic |
+| critical gm of the drain-loading equation against simulation | at most 25 | 2.101 | % | ff_hot | 1.221 | 2.101 | met on the schematic |
+| model: enable to 90% of final amplitude | at most 5 | 0.554 | us | ss_cold | 0.372 | 0.554 | met on the schematic |
+| model growth time constant against the transistors | at most 20 | 6.15 | % | tt | 6.15 | 6.15 | met on the schematic |
+| phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | -106.32 | dBc/Hz | ss_cold | -115.44 | -106.32 | missed on the schematic (stretch) |
+| model frequency spread under 10% capacitor tolerance | at most 1000 | 276.8 | ppm | ss_cold | 227.1 | 276.8 | met on the schematic (stretch) |
+| self-checking bench around the model, and the reset test, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.3191 | ns | tt | 1.3191 | 1.3191 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1034 | ns | tt | 0.1034 | 0.1034 | met |
+| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | % | tt | 28.197 | 28.197 | missed on the schematic |
+| largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.27549 |  | ff_hot | 0.151 | 0.27549 | met on the schematic |
+| rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | ns | ss_cold | 0.77913 | 0.77913 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | mV | ss_cold | 1046.4 | 1046.4 | met on the schematic |
+| enable to 90% of the core current | at most 100 | 67.48 | ns | ss_cold | 26.53 | 67.48 | met on the schematic |
 
 The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
 
-The table below sets the schematic core beside the extracted one. The extracted figures come from the run above. The schematic figures come from `signoff sim signoff/ascfbosc.toml loopgain steady startup --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit 95d69c1, whose benches are those of the run above. f_osc is the steady bench's, with the trapezoidal warp of about -1200 ppm at the 10 ps step, and swing is the smaller node's, zero to peak.
+The table below sets the schematic core beside the extracted one. The extracted figures come from the clean-clone CI run at commit 416ad1a, whose core and benches are those of the run above except that steady now ends at 600 ns. The schematic figures come from `signoff sim signoff/ascfbosc.toml loopgain steady startup --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit 95d69c1, whose benches were those of the 416ad1a run. f_osc is the steady bench's, with the trapezoidal warp of about -1200 ppm at the 10 ps step, and swing is the smaller node's, zero to peak.
 
 | Figure | Core | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -100,7 +100,19 @@ The table below sets the schematic core beside the extracted one. The extracted 
 
 The extraction costs 7% to 10% of the loop gain and 8% to 13% of the swing. Most of it is capacitance between gate poly and the source and drain contacts inside M1 and M2 (doc/design_notes.md, Layout). The extracted core runs about 830 ppm lower at tt, because its wiring adds to C1 and C2. osc_ok rises once, 303 ns after en at tt, and in test mode the window count is 39 against a predicted 38.37. The test-mode bench reads 1.91869 GHz at tt, above the steady bench, because the counter's events cut the integrator's steps and with them the warp. The count is predicted from the frequency of the same run.
 
-Power at ff_hot is 4.01 mW in the same run. The power row is held at tt, where the specification states it.
+Power at ff_hot is 4.01 mW in the run at 33fec3e. The power row is held at tt, where the specification states it.
+
+## Real-number model
+
+model/ascfbosc_rnm.sv models the IP as a tester and a radio see it: the carrier's envelope and frequency, div8, osc_ok, and the window counter, which is rtl/freq_counter.sv itself. The envelope grows from the thermal noise of the loaded resonator at the rate (G - 1) / tau_ring, with tau_ring = 2 Q_L / w, and compresses to its steady amplitude. f_osc follows from the loaded C_T and its pulling by C1 and C2. osc_ok rises once the envelope crosses the detector's threshold after arm, plus the comparator's delay, and div8 divides the carrier's phase by 8 while test_en is high and the swing is above the prescaler's sensitivity. The model reads its parameters from a file (+params=FILE) and steps on a fixed 10 ps step in Icarus.
+
+The command bench model (model/model_bench.tcl) makes that file at each corner from block simulations of the same netlists that the transistor rows use: the bias start and arm delay, the loop gain and loaded Q from the double-injection loop deck, C1' and C2', the noise of the core and resonator from .noise, the large-signal growth of the core on its resonator to its steady amplitude, and the detector's threshold and delay. It then runs the model and prints its start-up, detection time, a Leeson phase-noise estimate and the spread of f_osc over 32 fixed-seed draws of C1 and C2 within 10%. At tt it also simulates the core, bias and resonator from en and compares the growth time constants. In the run above the model starts in 0.37 us to 0.55 us, its growth time constant is 6.2% above the transistors' at tt (36.8 ns against 34.7 ns), and the spread is 277 ppm at most. The noise start is 43 uV at tt, against the 262 uV of the enable kick that starts the transistor benches, which puts the model's start-up 66 ns later. The model raises osc_ok 345 ns after en at tt, against 304 ns for the transistors in the same bench. tests/cases/rnm_tt.params, rnm_ss_cold.params and rnm_ff_hot.params are parameter files written by the bench, and each names its run.
+
+## Logic and flow
+
+The command bench logic (benches/logic.tcl with benches/logic_tb.sv) runs the counter on the model's div8 in Icarus at each corner's frequency, at 3% below and 4% above tt, through a reset inside a window, test_en low, en dropped within a window and a dead oscillator (a loop gain of 0.5). Every count must be within one of f_osc / 8 x 160 ns, done must rise 22 ref_clk cycles after start, and a stopped div8 must read 0. Its reset test counts every output that is x or z after reset. The planted fault count_clear_in_div8_domain clears the count inside the div8 domain instead, so that a stopped div8 returns the previous count, and the bench catches it.
+
+The command bench flow (flow/run_flow.tcl) runs freq_counter through the stock OpenROAD-flow-scripts flow on sky130hd, with ref_clk at 100 MHz and div8 at 4 ns in asynchronous clock groups, bounded crossings, a 5% derate, and the slow and fast Liberty of the kit. flow/README.md gives its corners, constraints and reports.
 
 ## Layout
 
@@ -126,18 +138,21 @@ You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icaru
 
 ## Run time
 
-Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit 416ad1a on a clean clone, on 8 cores with other runs beside them. The whole-IP benches read the extracted core, whose 40 transistor fingers make each time step about twice as slow as the schematic's.
+Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit 33fec3e on a clean clone, on 8 cores with other runs beside them, taken from the times of each run folder's first and last files. The whole-IP benches read the extracted core, whose 40 transistor fingers make each time step about twice as slow as the schematic's. Steady and pushing end at 600 ns, and testmode opens its window at 500 ns, where the envelope of each had moved less than 0.6% in 100 ns at every corner in the earlier runs.
 
 | Bench | Rows | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pushing | pushing | 910 s | 1127 s | 1035 s |
-| testmode | test_count | 788 s | 984 s | 904 s |
-| steady | swing, power | 475 s | 425 s | 751 s |
-| startup | function_tt, function, envelope_tau, ok_once | 379 s | 378 s | 479 s |
-| toggle | toggle_order, toggle_function | | 399 s | |
-| codesign | codesign_gm, loopgain_gm | 29 s | 30 s | 31 s |
-| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 12 s | 9 s | 10 s |
-| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 5 s | 5 s | 9 s |
-| bias_loop | bias_stability | 1 s | 1 s | 0 s |
+| pushing | pushing | 942 s | 1029 s | 1041 s |
+| testmode | test_count | 988 s | 948 s | 1000 s |
+| model | model_startup, model_tau, phase_noise, freq_spread | 680 s | 397 s | 548 s |
+| steady | swing, power | 417 s | 448 s | 516 s |
+| startup | function_tt, function, envelope_tau, ok_once | 413 s | 425 s | 545 s |
+| toggle | toggle_order, toggle_function | | 413 s | |
+| flow | flow_violations, flow_setup, flow_hold | 183 s | | |
+| codesign | codesign_gm, loopgain_gm | 27 s | 34 s | 24 s |
+| logic | logic_bench, logic_unknown | 23 s | | |
+| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 10 s | 11 s | 11 s |
+| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 10 s | 10 s | 5 s |
+| bias_loop | bias_stability | 1 s | 1 s | 1 s |
 
-The spec check of signoff/ascfbosc.toml took 1487 s, the whole of signoff/pierce_core.toml about 15 s, the build and tests about 4 minutes, and the whole `bash .ci/run` 28 minutes 57 seconds. Later clean-clone runs of the same benches, at commits bde8e50 and 30676bf, took 28 minutes 23 seconds and 31 minutes 55 seconds, so the whole run sits near its 30-minute aim.
+The spec check of signoff/ascfbosc.toml took 1688 s and its fault check 472 s, most of it the model bench at tt under core_sink_on_nr, whose growth run follows the slow start for 1.2 us. The whole of signoff/pierce_core.toml took about 20 s, the build about a minute, and the tests ran beside the sign-off. The whole `bash .ci/run` took 36 minutes 14 seconds, over its 30-minute aim. A shorter fault run would need a model fault that moves a figure past its limit without a slow start, and none was found among the slips tried, on the model bench or by a slower bias start-up device in a bias-only deck (doc/design_notes.md, Model).

@@ -32,7 +32,7 @@ ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. It sustains oscillatio
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | one domain, 1.62 V to 1.98 V |
-| en | input | enable, 1.8 V CMOS; low powers every analog block down |
+| en | input | enable, 1.8 V CMOS; low powers every analog block down except the squarer, which follows test_en |
 | test_en | input | runs the squarer and the prescaler; low stops them and their current |
 | xin | analog | FBAR terminal on the C2 side; M1's gate |
 | xout | analog | FBAR terminal on the C1 side; M1's drain |
@@ -92,7 +92,7 @@ Hold test_en low whenever en is low. The squarer follows test_en alone, and with
 
 ### Start-up from en
 
-When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs. At ss_cold the model bench's detector run never asserts, so the model gives neither a threshold nor a detection time there, while the transistors assert osc_ok at that corner.
+When en rises, bias_cgm starts and a fast-start pulse slews the core mirror, so the core current reaches 90% of its final value within the bias_t90 figure. The feedback-bias device settles xin's DC level, and then arm rises and releases the detector. The oscillation grows from the enable kick with the envelope time constant in the electrical table. osc_ok asserts once the xin swing crosses the detector threshold, and lo has its full swing 20 ns later. osc_ok rises exactly once after en (ok_once). The time from en to osc_ok at each corner, for the transistors and for the model, is in the table under Datasheet runs.
 
 ![Start-up envelope](datasheet_startup.png)
 
@@ -123,50 +123,50 @@ The frequency is f = count x 8 / 160 ns, so one count is 50 MHz (about 2.6% of 1
 
 ## Electrical characteristics
 
-Every transistor row simulates the extracted pierce_core, with every other block from its schematic and estimated wire loads between blocks, at the three corners. signoff marks such a row "on the schematic" because a block of its bench is a schematic. Least and greatest are over the corners (and over the 30 mismatch samples at each corner for the mismatch row). Typical is the tt figure, or the mean of the tt samples. `make datasheet-table CI_RUN='...'` rewrites the table from the spec/table.md and spec/values.csv that a CI run leaves in build/signoff/ascfbosc/spec. The table below was written from the run's table.md alone, which names the tt figure only where it is the worst, so a dash stands for the other typical figures.
+Every transistor row simulates the extracted pierce_core, with every other block from its schematic and estimated wire loads between blocks, at the three corners. signoff marks such a row "on the schematic" because a block of its bench is a schematic. Least and greatest are over the corners (and over the 30 mismatch samples at each corner for the mismatch row). Typical is the tt figure, or the mean of the tt samples. `make datasheet-table CI_RUN='...'` rewrites the table from the spec/table.md and spec/values.csv that a CI run leaves in build/signoff/ascfbosc/spec. A dash stands for the typical figure of a row that is held at ss_cold alone.
 
 <!-- begin electrical: written by datasheet/table.tcl -->
-Figures from the clean-clone CI run at commit 416ad1a (`bash .ci/run`), as README.md's Results table gives that run's spec/table.md.
+Figures from the clean-clone CI run at commit 33fec3e.
 
 | Row | Figure | Limit | Least | Typical | Greatest | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | 1195.4 | 1195.4 | mV | transistors, extracted core | met |
-| function | LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | - | 1359 | mV | transistors, extracted core | met |
-| envelope_tau | envelope growth time constant, measured within 400 ns of enable | at most 250 | 31.98 | - | 36.478 | ns | transistors, extracted core | met |
-| loop_gain | small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 | - | 5.0248 |  | transistors, extracted core | met |
-| loop_gain_mismatch | small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 | - | 5.1003 |  | transistors, extracted core | met |
-| swing | resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 533.15 | - | 812.16 | mV | transistors, extracted core | met |
-| power | whole-IP power with every block running | at most 3.5 | 2.6991 | 2.6991 | 2.6991 | mW | transistors, extracted core | met |
-| pushing | frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 30.513 | - | 57.321 | ppm/V | transistors, extracted core | met |
-| test_count | window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.37 | 0.626 | 0.626 | counts | transistors, extracted core | met |
-| bias_start_enable | enable to core bias current within 10% of its settled value | at most 500 | 188.05 | - | 223.66 | ns | transistors, extracted core | met |
-| bias_start_ramp | core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 | - | 1.0001 |  | transistors, extracted core | met |
-| bias_stability | peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.58172 | - | 0.64369 |  | transistors, extracted core | met |
-| codesign_gm | critical gm of the drain-loading equation against simulation | at most 25 | 1.221 | - | 2.101 | % | transistors, extracted core | met |
-| model_startup | model: enable to 90% of final amplitude | at most 5 | | | | us | model | not yet measured in a CI run (bench model) |
-| model_tau | model growth time constant against the transistors | at most 20 | | | | % | model | not yet measured in a CI run (bench model) |
-| phase_noise | phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | | | | dBc/Hz | model | not yet measured in a CI run (bench model), stretch |
-| freq_spread | model frequency spread under 10% capacitor tolerance | at most 1000 | | | | ppm | model | not yet measured in a CI run (bench model), stretch |
-| logic_bench | self-checking bench around the model, and the reset test, failures | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
-| logic_unknown | outputs unknown after reset in the Icarus reset test | at most 0 | | | |  | RTL in Icarus | not yet measured in a CI run (bench logic) |
-| flow_violations | routing and DRC violations after the stock OpenROAD flow | at most 0 | | | |  | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | | | | ns | OpenROAD flow | not yet measured in a CI run (bench flow) |
-| loopgain_gm | return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | 28.197 | 28.197 | % | transistors, extracted core | missed |
-| parasitic_mode | largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.151 | - | 0.27549 |  | transistors, extracted core | met |
-| ok_once | rising edges of osc_ok after enable | at least 1, at most 1 | 1 | 1 | 1 |  | transistors, extracted core | met |
-| toggle_order | osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | - | 0.77913 | ns | transistors, extracted core | met |
-| toggle_function | LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | - | 1046.4 | mV | transistors, extracted core | met |
-| bias_t90 | enable to 90% of the core current | at most 100 | 26.53 | - | 67.48 | ns | transistors, extracted core | met |
+| function_tt | LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195 | 1195 | 1195 | mV | transistors, extracted core | met on the schematic |
+| function | LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034 | 1195 | 1359 | mV | transistors, extracted core | met on the schematic |
+| envelope_tau | envelope growth time constant, measured within 400 ns of enable | at most 250 | 31.98 | 35.95 | 36.48 | ns | transistors, extracted core | met on the schematic |
+| loop_gain | small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.412 | 4.722 | 5.025 |  | transistors, extracted core | met on the schematic |
+| loop_gain_mismatch | small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.183 | 4.72 | 5.1 |  | transistors, extracted core | met on the schematic |
+| swing | resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.8 | 659.6 | 811.9 | mV | transistors, extracted core | met on the schematic |
+| power | whole-IP power with every block running | at most 3.5 | 2.696 | 2.696 | 2.696 | mW | transistors, extracted core | met on the schematic |
+| pushing | frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 30.84 | 30.84 | 56.35 | ppm/V | transistors, extracted core | met on the schematic |
+| test_count | window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.37 | 0.626 | 0.626 | counts | transistors, extracted core | met on the schematic |
+| bias_start_enable | enable to core bias current within 10% of its settled value | at most 500 | 188.1 | 188.1 | 223.7 | ns | transistors, extracted core | met on the schematic |
+| bias_start_ramp | core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 | 1 | 1 |  | transistors, extracted core | met on the schematic |
+| bias_stability | peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.5817 | 0.6118 | 0.6437 |  | transistors, extracted core | met on the schematic |
+| codesign_gm | critical gm of the drain-loading equation against simulation | at most 25 | 1.221 | 1.706 | 2.101 | % | transistors, extracted core | met on the schematic |
+| model_startup | model: enable to 90% of final amplitude | at most 5 | 0.372 | 0.442 | 0.554 | us | model | met on the schematic |
+| model_tau | model growth time constant against the transistors | at most 20 | 6.15 | 6.15 | 6.15 | % | model | met on the schematic |
+| phase_noise | phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | -115.4 | -114.7 | -106.3 | dBc/Hz | model | missed on the schematic (stretch) |
+| freq_spread | model frequency spread under 10% capacitor tolerance | at most 1000 | 227.1 | 251.8 | 276.8 | ppm | model | met on the schematic (stretch) |
+| logic_bench | self-checking bench around the model, and the reset test, failures | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
+| logic_unknown | outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
+| flow_violations | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | 0 | 0 |  | OpenROAD flow | met |
+| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.319 | 1.319 | 1.319 | ns | OpenROAD flow | met |
+| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1034 | 0.1034 | 0.1034 | ns | OpenROAD flow | met |
+| loopgain_gm | return ratio against gm1 over the co-design's critical gm | at most 5 | 28.2 | 28.2 | 28.2 | % | transistors, extracted core | missed on the schematic |
+| parasitic_mode | largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.151 | 0.2029 | 0.2755 |  | transistors, extracted core | met on the schematic |
+| ok_once | rising edges of osc_ok after enable | at least 1, at most 1 | 1 | 1 | 1 |  | transistors, extracted core | met on the schematic |
+| toggle_order | osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.7791 | - | 0.7791 | ns | transistors, extracted core | met on the schematic |
+| toggle_function | LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046 | - | 1046 | mV | transistors, extracted core | met on the schematic |
+| bias_t90 | enable to 90% of the core current | at most 100 | 26.53 | 36.99 | 67.48 | ns | transistors, extracted core | met on the schematic |
 <!-- end electrical -->
 
-The return ratio row (loopgain_gm) is missed and stands in signoff/pending. The double-injection return ratio reads below gm1 over the critical gm because M1's gate-drain capacitance returns the xout swing into the break, so the loop-gain figures above read low, not high.
+The return ratio row (loopgain_gm) is missed and stands in signoff/pending, out of reach after three recorded design attempts. The double-injection return ratio reads below gm1 over the critical gm because the local loop from xout through M1's gate-drain capacitance back to its gate stays closed when the loop is broken at g, so the loop-gain figures above read low, not high. The phase-noise estimate misses its stretch limit at tt and ss_cold.
 
 Whole-IP power is held at tt, where the specification states it. At ff_hot it was 4.01 mW in the same run.
 
 ## Datasheet runs
 
-The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. Every one simulates the extracted core with the other blocks from their schematics, as above, and none is a row of the sign-off. The plots are drawn by `tclsh datasheet/plots.tcl build/datasheet doc` and this section by `tclsh datasheet/table.tcl runs build/datasheet doc/datasheet.md`, both of which `make datasheet` runs last. The commit of a run is the last commit that changed what it simulates (benches, netlists, model and configuration). Between the commits below only the model, the output-level script (5c81b49) and the supply_sweep bench's time allowance changed. The powerdown run at tt was made with the same command into another folder and moved into build/datasheet.
+The figures below come from `make datasheet`, which runs each bench at each corner as `signoff sim signoff/ascfbosc.toml BENCH --corner CORNER --out build/datasheet/BENCH/CORNER`, outside CI. Every one simulates the extracted core with the other blocks from their schematics, as above, and none is a row of the sign-off. The plots are drawn by `tclsh datasheet/plots.tcl build/datasheet doc` and this section by `tclsh datasheet/table.tcl runs build/datasheet doc/datasheet.md`, both of which `make datasheet` runs last. The commit of a run is the last commit that changed what it simulates (benches, netlists, model and configuration). Between the commits below, the changes to what the runs simulate touched only the model and its benches, the logic and flow benches, the output-level script (5c81b49), the supply_sweep bench's time allowance and the run lengths of the steady, pushing and testmode decks, which no datasheet run uses. The powerdown run at tt was made with the same command into another folder and moved into build/datasheet.
 
 <!-- begin runs: written by datasheet/table.tcl -->
 | Figure | Bench | tt | ss_cold | ff_hot | Unit |
@@ -184,9 +184,9 @@ The figures below come from `make datasheet`, which runs each bench at each corn
 | div8 low level | outputs | 0.001 | 0.000 | 0.002 | V |
 | div8 duty cycle at half the supply | outputs | 51.4 | 51.8 | 51.1 | % |
 | div8 frequency | outputs | 239.66 | 239.69 | 239.76 | MHz |
-| detector threshold at xin, zero to peak, from the model bench's detector run | model | 180 | none printed | 199 | mV |
-| model: en to osc_ok, from thermal noise | model | 345 | none printed | 278 | ns |
-| model: growth time constant | model | 37.1 | 40.4 | 32.8 | ns |
+| detector threshold at xin, zero to peak, from the model bench's detector run | model | 148 | 134 | 156 | mV |
+| model: en to osc_ok, from thermal noise | model | 345 | 450 | 281 | ns |
+| model: growth time constant | model | 36.8 | 39.9 | 33.0 | ns |
 
 | Bench | Corner | Commit | CPU time (s) |
 |---|---|---|---|
@@ -202,9 +202,9 @@ The figures below come from `make datasheet`, which runs each bench at each corn
 | outputs | tt | 084de58 | 217 |
 | outputs | ss_cold | 5c81b49 | 234 |
 | outputs | ff_hot | 5c81b49 | 238 |
-| model | tt | fc68069 | 414 |
-| model | ss_cold | fc68069 | 219 |
-| model | ff_hot | fc68069 | 295 |
+| model | tt | 7fdb027 | 413 |
+| model | ss_cold | 7fdb027 | 226 |
+| model | ff_hot | 7fdb027 | 372 |
 | loopgain_curve | tt | 54c427b | 14 |
 | loopgain_curve | ss_cold | 54c427b | 9 |
 | loopgain_curve | ff_hot | 54c427b | 11 |
@@ -245,7 +245,7 @@ The phase noise is an estimate. ngspice has no periodic noise analysis and its d
 
 ## Layout
 
-pierce_core is drawn in Magic (layout/pierce_core.tcl) with the kit's device generators. Its area is 4763 um2, and the clean-clone CI run at commit 416ad1a signs it off alone (signoff/pierce_core.toml) with zero DRC errors, an LVS match and 355 fF of extracted wiring capacitance. C1 and C2 are two units each of one MIM cell, placed A B B A in a row inside a ring of dummy units, with their bottom plates on one metal3 sheet tied to vss.
+pierce_core is drawn in Magic (layout/pierce_core.tcl) with the kit's device generators. Its area is 4763 um2, and the clean-clone CI run at commit 33fec3e signs it off alone (signoff/pierce_core.toml) with zero DRC errors, an LVS match and 355 fF of extracted wiring capacitance. C1 and C2 are two units each of one MIM cell, placed A B B A in a row inside a ring of dummy units, with their bottom plates on one metal3 sheet tied to vss.
 
 ![pierce_core layout](pierce_core_layout.png)
 

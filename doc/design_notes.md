@@ -155,6 +155,8 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Model fault candidates too weak.** By hand estimate, slips that load xin from lo_buffer or peak_detector (a short bias resistor, a larger coupling capacitor) move the loop gain by less than 30%, because their conductance reaches xin through small capacitors. These were not simulated. Current cuts in bias_cgm were simulated on a patched copy. R1 at 0.35 um gave a loop gain of 2.1 at ss_cold, MO1 at a fifth of its width 1.55, and the fast-start diode MF2 left on after the pulse 1.57 with 82 uA in the core, where an earlier version of the model bench printed a start-up of 2.65 us. MO1's source on nr instead of vss gives 1.14 at tt and 11.0 us, which is the planted fault.
 
+**A slow bias start-up did not give a cheaper model fault.** A fault that delays the bias start by several microseconds would move startup_us past 5 us without the slow growth run. In a bias-only deck of 12 us (bias_cgm with the extracted core as its load, Gear), the start-up pull-down MS3 at W 0.42 um and L 20 um, 50 times weaker than drawn, still started the bias in 0.56 us at tt and ff_hot, and at ss_cold the run stopped with a time step too small. The kit has no model bin for a longer channel, so no such slip reaches 5 us.
+
 **Slow start-ups did not fit in the growth run.** At a loop gain near 1.1 the growth time constant is about 1.2 us, and a run that waits for the envelope to settle would take several microseconds of transistor time. The growth run now lasts four small-signal time constants, at most 1.2 us, and the compression fit extrapolates the steady amplitude. Under the fault the model bench takes about 9 minutes of CPU at tt and 8 at ff_hot.
 
 **Decks read differently outside signoff.** Run by hand with ngspice, the loop deck read a loop gain of 4.97 and the bias deck a core current of 925 uA at tt, against 4.72 and 753 uA under `signoff sim`. signoff starts ngspice in its HSPICE compatibility mode with a scale of 1e-6, which the kit's models need. Every figure of the model bench comes from runs under signoff.
