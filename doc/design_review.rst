@@ -220,9 +220,12 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        diode left on the model started in 2.65 us. Loading slips in
        lo_buffer and peak_detector were only estimated by hand and were not
        simulated.
-     - The fault core_sink_on_nr is entered to fail row model_startup.
-       signoff's own fault run has not been made yet. On the patched
-       copy the model bench printed startup_us = 11.0 at tt (and
+     - The fault core_sink_on_nr fails row model_startup. In the
+       clean-clone CI run at commit 33fec3e signoff caught it, and its run
+       folder shows startup_us = 11.013 at tt (tau_error_pct = 22.53),
+       3.807 at ff_hot, and no figure at ss_cold, where the loop gain is
+       below 1. Before it was entered, on the patched copy the model bench
+       printed startup_us = 11.0 at tt (and
        tau_error_pct = 22.5), 3.81 at ff_hot, and no figure at ss_cold,
        where the loop gain is below 1 (`signoff sim signoff/ascfbosc.toml
        model --corner CORNER` on a copy of commit 29593e0 with the patch
@@ -264,8 +267,10 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        57 seconds on 8 cores, with the core extracted. With the model, logic
        and flow benches and their faults, the run at commit 33fec3e took 36
        minutes 14 seconds, over the 30-minute aim, of which 472 s is the
-       fault check, mostly the model bench under its fault at tt. The
-       README's run-time table comes from that run.
+       fault check, mostly the model bench under its fault at tt. A second
+       run at commit 9b31195, with the machine otherwise idle, took 31
+       minutes 19 seconds. The README's run-time table comes from the run
+       at 33fec3e.
 
 Crossings
 ---------

@@ -155,4 +155,4 @@ Each bench is one single-threaded ngspice run (or one command) for each corner a
 | bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 10 s | 10 s | 5 s |
 | bias_loop | bias_stability | 1 s | 1 s | 1 s |
 
-The spec check of signoff/ascfbosc.toml took 1688 s and its fault check 472 s, most of it the model bench at tt under core_sink_on_nr, whose growth run follows the slow start for 1.2 us. The whole of signoff/pierce_core.toml took about 20 s, the build about a minute, and the tests ran beside the sign-off. The whole `bash .ci/run` took 36 minutes 14 seconds, over its 30-minute aim. A shorter fault run would need a model fault that moves a figure past its limit without a slow start, and none was found among the slips tried, on the model bench or by a slower bias start-up device in a bias-only deck (doc/design_notes.md, Model).
+The spec check of signoff/ascfbosc.toml took 1688 s and its fault check 472 s, most of it the model bench at tt under core_sink_on_nr, whose growth run follows the slow start for 1.2 us. The whole of signoff/pierce_core.toml took about 20 s, the build about a minute, and the tests ran beside the sign-off. The whole `bash .ci/run` took 36 minutes 14 seconds, with other simulations running beside it. A second clean-clone run, at commit 9b31195 on an otherwise idle machine, gave the same results table in 31 minutes 19 seconds (spec check 1454 s, fault check 413 s), still over the 30-minute aim. A shorter fault run would need a model fault that moves a figure past its limit without a slow start, and none was found among the slips tried, on the model bench or by a slower bias start-up device in a bias-only deck (doc/design_notes.md, Model).
