@@ -123,16 +123,11 @@ proc measure::frequency {times values from to} {
     if {$count < 3} {
         error "fewer than three cycles between $from and $to"
     }
-    set meanIndex [expr {($count - 1) / 2.0}]
-    set meanTime [mean $edges]
-    set sxx 0.0
-    set sxy 0.0
-    set index 0
-    foreach edge $edges {
-        set sxx [expr {$sxx + ($index - $meanIndex) ** 2}]
-        set sxy [expr {$sxy + ($index - $meanIndex) * ($edge - $meanTime)}]
-        incr index
+    set indices {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend indices $index
     }
+    lassign [line_sums $indices $edges] - - sxx sxy
     return [expr {$sxx / $sxy}]
 }
 
@@ -161,6 +156,20 @@ proc measure::envelope {times values from to} {
     return $result
 }
 
+# Means and centred sums of a least-squares line through points: mean x,
+# mean y, sum of squares of x and sum of products
+proc measure::line_sums {xs ys} {
+    set meanX [mean $xs]
+    set meanY [mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    return [list $meanX $meanY $sxx $sxy]
+}
+
 # Exponential fit of an envelope: time constant and rms residual of ln(amplitude)
 proc measure::growth {envelope from to} {
     set xs {}
@@ -175,14 +184,7 @@ proc measure::growth {envelope from to} {
     if {$count < 10} {
         error "only $count envelope points between $from and $to"
     }
-    set meanX [mean $xs]
-    set meanY [mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
-    }
+    lassign [line_sums $xs $ys] meanX meanY sxx sxy
     set slope [expr {$sxy / $sxx}]
     if {$slope <= 0} {
         error "the envelope does not grow between $from and $to"

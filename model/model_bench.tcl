@@ -154,14 +154,7 @@ proc rnm::compression_fit {envelope sigma} {
     if {$count < 10} {
         error "only $count envelope points for the compression fit"
     }
-    set meanX [measure::mean $xs]
-    set meanY [measure::mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
-    }
+    lassign [measure::line_sums $xs $ys] meanX meanY sxx sxy
     if {$sxx < 0.01 * $count} {
         error "the envelope spans too little amplitude for the compression fit"
     }
