@@ -5,7 +5,7 @@ ven ens 0 {vdd}
 ren ens en 50
 
 * bias with the core and three mirror diodes as loads
-xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf ib_alc bias_cgm
 xcore xin xin xout ib_core en vdd 0 pierce_core
 xdet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,7 +10,7 @@ ren en_source en 50
 vxin xin 0 dc {xin_dc} ac 1
 
 * bias with mirror diodes on the outputs that the buffer does not use
-xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf ib_alc bias_cgm
 xcore_load ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdet_load ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp_load ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,7 +19,7 @@ xcmp_load ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=
 vmeter vdd vdd_buffer 0
 xbuffer xin lo vdd_buffer 0 ib_buf lo_buffer
 xload lo 0 mixer_load
-xsquarer lo vdd sq vdd 0 lo_squarer
+xsquarer lo vdd sq vdd 0 en lo_squarer
 cw_lo lo 0 5f
 
 .save v(vdd) v(xin) v(lo) i(vxin) i(vmeter)

@@ -12,12 +12,12 @@ ren ens en 50
 vxin xin 0 dc {codesign_vxin} ac 1
 
 * bias, with a mirror diode on the core output
-xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf ib_alc bias_cgm
 xcoreload ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * blocks on xin
 xbuf xin lo vdd 0 ib_buf lo_buffer
-xsquarer lo vdd sq vdd 0 lo_squarer
+xsquarer lo vdd sq vdd 0 en lo_squarer
 xmixer lo 0 mixer_load
 xdet xin arm ib_det pk ref vdd 0 en peak_detector
 xcmp pk ref ib_cmp en ok vdd 0 arm comparator

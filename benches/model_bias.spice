@@ -8,7 +8,7 @@ ven ens 0 pwl(0 0 10n 0 10.1n {vdd})
 ren ens en 50
 
 * bias with the core and three mirror diodes as loads
-xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf ib_alc bias_cgm
 vcore vdd vddc 0
 xcore xin xin xout ib_core en vddc 0 pierce_core
 xdet ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -22,8 +22,8 @@ rslow src_slow xin_slow 50
 rfast src_fast xin_fast 50
 
 * one bias for each copy, with mirror diodes on the outputs that it does not feed
-xbias_slow en arm_slow ib_core_slow ib_det_slow ib_cmp_slow vdd 0 ib_buf_slow bias_cgm
-xbias_fast en arm_fast ib_core_fast ib_det_fast ib_cmp_fast vdd 0 ib_buf_fast bias_cgm
+xbias_slow en arm_slow ib_core_slow ib_det_slow ib_cmp_slow vdd 0 ib_buf_slow ib_alc_slow bias_cgm
+xbias_fast en arm_fast ib_core_fast ib_det_fast ib_cmp_fast vdd 0 ib_buf_fast ib_alc_fast bias_cgm
 xcore_slow ib_core_slow ib_core_slow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcore_fast ib_core_fast ib_core_fast vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbuf_fast ib_buf_fast ib_buf_fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +39,7 @@ cok_fast ok_fast 0 5f
 * buffer, loads and prescaler on the slow copy, test_en high
 xbuf xin_slow lo vdd 0 ib_buf_slow lo_buffer
 xmixer lo 0 mixer_load
-xprescaler lo vdd div8 vdd 0 prescaler_div8
+xprescaler lo vdd div8 vdd 0 en prescaler_div8
 cdiv8 div8 0 5f
 
 .save v(en) v(ok_slow) v(ok_fast) v(div8)

@@ -19,12 +19,12 @@ iinj 0 g dc 0 ac 0
 * Its xin and xout are driven through 1 F, which leaves their DC levels free.
 ven_copy ens_copy 0 {vdd}
 ren_copy ens_copy en_copy 50
-xbias_copy en_copy arm_copy ib_core_copy ib_det_copy ib_cmp_copy vdd 0 ib_buf_copy bias_cgm
+xbias_copy en_copy arm_copy ib_core_copy ib_det_copy ib_cmp_copy vdd 0 ib_buf_copy ib_alc_copy bias_cgm
 xcore_copy xin_copy xin_copy xout_copy ib_core_copy en_copy vdd 0 pierce_core
 cpad_in_copy xin_copy 0 {fbar_cpad}
 cpad_out_copy xout_copy 0 {fbar_cpad}
 xbuf_copy xin_copy lo_copy vdd 0 ib_buf_copy lo_buffer
-xsquarer_copy lo_copy vdd sq_copy vdd 0 lo_squarer
+xsquarer_copy lo_copy vdd sq_copy vdd 0 en_copy lo_squarer
 xmixer_copy lo_copy 0 mixer_load
 xdet_copy xin_copy arm_copy ib_det_copy pk_copy ref_copy vdd 0 en_copy peak_detector
 xcmp_copy pk_copy ref_copy ib_cmp_copy en_copy ok_copy vdd 0 arm_copy comparator

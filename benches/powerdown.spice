@@ -10,7 +10,7 @@ ascfbosc supply current with en low
 vdd_n vdd_n 0 {vdd}
 ren_n 0 en_n 50
 rtest_n 0 test_en_n 50
-xdut_n en_n test_en_n xin_n xout_n lo_n div8_n osc_ok_n vdd_n 0 ascfbosc
+xdut_n en_n test_en_n xin_n xout_n lo_n div8_n osc_ok_n vdd_n 0 0 ascfbosc
 xres_n xin_n xout_n 0 fbar
 xload_n lo_n 0 mixer_load
 cdiv8_n div8_n 0 5f
@@ -19,7 +19,7 @@ cdiv8_n div8_n 0 5f
 vdd_t vdd_t 0 {vdd}
 ren_t 0 en_t 50
 rtest_t vdd_t test_en_t 50
-xdut_t en_t test_en_t xin_t xout_t lo_t div8_t osc_ok_t vdd_t 0 ascfbosc
+xdut_t en_t test_en_t xin_t xout_t lo_t div8_t osc_ok_t vdd_t 0 0 ascfbosc
 xres_t xin_t xout_t 0 fbar
 xload_t lo_t 0 mixer_load
 cdiv8_t div8_t 0 5f

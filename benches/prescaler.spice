@@ -19,8 +19,8 @@ rtest test_src test_en 50
 
 vdda vdd_a 0 {vdd}
 vddb vdd_b 0 {vdd}
-xpre_a lo_in_a test_en div8_a vdd_a 0 prescaler_div8
-xpre_b lo_b test_en div8_b vdd_b 0 prescaler_div8
+xpre_a lo_in_a test_en div8_a vdd_a 0 vdd_a prescaler_div8
+xpre_b lo_b test_en div8_b vdd_b 0 vdd_b prescaler_div8
 
 * take the fundamental of lo's voltage and current for the input admittance
 bic pic 0 v=i(vsense)*cos(w_lo*time)

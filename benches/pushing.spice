@@ -17,7 +17,7 @@ ven_l en_source_l 0 {vdd_low}
 ren_l en_source_l en_l 50
 vtest_l test_source_l 0 0
 rtest_l test_source_l test_en_l 50
-xdut_l en_l test_en_l xin_l xout_l lo_l div8_l osc_ok_l vdd_l 0 ascfbosc
+xdut_l en_l test_en_l xin_l xout_l lo_l div8_l osc_ok_l vdd_l 0 0 ascfbosc
 xres_l xin_l xout_l 0 fbar
 xload_l lo_l 0 mixer_load
 cdiv8_l div8_l 0 5f
@@ -28,7 +28,7 @@ ven_h en_source_h 0 {vdd_high}
 ren_h en_source_h en_h 50
 vtest_h test_source_h 0 0
 rtest_h test_source_h test_en_h 50
-xdut_h en_h test_en_h xin_h xout_h lo_h div8_h osc_ok_h vdd_h 0 ascfbosc
+xdut_h en_h test_en_h xin_h xout_h lo_h div8_h osc_ok_h vdd_h 0 0 ascfbosc
 xres_h xin_h xout_h 0 fbar
 xload_h lo_h 0 mixer_load
 cdiv8_h div8_h 0 5f

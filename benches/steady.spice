@@ -17,7 +17,7 @@ vtest test_source 0 {vdd}
 rtest test_source test_en 50
 
 * IP with its resonator and loads
-xdut en test_en xin xout lo div8 osc_ok vdd 0 ascfbosc
+xdut en test_en xin xout lo div8 osc_ok vdd 0 0 ascfbosc
 xres xin xout 0 fbar
 xload lo 0 mixer_load
 cdiv8 div8 0 5f

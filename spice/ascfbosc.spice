@@ -2,10 +2,10 @@
 
 * The caps named cw_* are estimated wire loads of the routing between blocks.
 * Drop the ones inside a block once that block is drawn and extracted.
-.subckt ascfbosc en test_en xin xout lo div8 osc_ok vdd vss
+.subckt ascfbosc en test_en xin xout lo div8 osc_ok vdd vss alc_en
 
 * bias
-xbias en arm ib_core ib_det ib_cmp vdd vss ib_buf bias_cgm
+xbias en arm ib_core ib_det ib_cmp vdd vss ib_buf ib_alc bias_cgm
 cw_ib_core ib_core vss 5f
 cw_ib_buf ib_buf vss 5f
 cw_arm arm vss 3f
@@ -20,7 +20,7 @@ xbuffer xin lo vdd vss ib_buf lo_buffer
 cw_lo lo vss 5f
 
 * test-mode prescaler
-xprescaler lo test_en div8 vdd vss prescaler_div8
+xprescaler lo test_en div8 vdd vss en prescaler_div8
 cw_div8 div8 vss 5f
 
 * amplitude detector

@@ -1,7 +1,7 @@
 * Prescaler, divide by 8
 
-.subckt prescaler_div8 lo test_en div8 vdd vss
-xsquarer lo test_en sq vdd vss lo_squarer
+.subckt prescaler_div8 lo test_en div8 vdd vss en
+xsquarer lo test_en sq vdd vss en lo_squarer
 xdiv2 sq half vdd vss tspc_div2
 xdiv4 half quarter vdd vss tspc_div2
 xdiv8 quarter div8 vdd vss tspc_div2

@@ -710,3 +710,23 @@ C {lab_pin.sym} 180 200 0 0 {name=l156 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 220 230 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {2 units, 10 uA to the LO buffer} 260 150 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -440 0 0 {name=p9 lab=ib_alc}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MO5
+W=3
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 290 0 1 {name=l159 sig_type=std_logic lab=ib_alc}
+C {lab_pin.sym} 180 320 0 0 {name=l160 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 220 350 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 320 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {1 unit, 5 uA to amp_control, which scales its clamp from it} 260 270 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {ipin.sym} -400 -360 0 0 {name=p2 lab=test_en}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=sq}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=en}
 T {LO squarer, gated by test_en} -400 -480 0 0 0.2 0.2 {}
 T {input coupling and self-bias} -200 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
