@@ -52,8 +52,8 @@ C {lab_pin.sym} 420 30 0 1 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {turns the bias around, 5 uA} 460 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mn0
-W=2
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,10 +69,10 @@ C {lab_pin.sym} 820 -30 0 1 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {long L for matched sinks} 860 -70 0 0 0.2 0.2 {}
+T {W 4 L 1, Vdsat near 60 mV for headroom at the floor current} 860 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mns
-W=2
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,8 +90,8 @@ C {lab_pin.sym} 1220 30 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {bleed of the peak hold, 5 uA} 1260 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mnr
-W=2
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,8 +109,8 @@ C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {bleed of the reference, 5 uA} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mnh
-W=2
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
