@@ -41,8 +41,8 @@ build/layout/pierce_core.gds: layout/pierce_core.tcl
 layout-png: build/layout/pierce_core.gds
 	$(PYTHON_EXE) layout/snapshot.py $< doc/pierce_core_layout.png
 
-# Run the start-up bench at the typical corner
-sim: netlists logic
+# Run the start-up bench at the typical corner, on the drawn core
+sim: netlists logic layout
 	signoff sim signoff/ascfbosc.toml startup --corner tt
 
 # Run each block's shortest bench, and the start-up, at the crossings of the
