@@ -248,6 +248,42 @@ proc measure::steady_amplitude {envelope span} {
     return $finalAmplitude
 }
 
+# Regulated envelope between from and to: the final amplitude (mean of the
+# last 50 ns), the time from from until it stays within 5% of that, the
+# overshoot above it and the peak-to-peak over the last 200 ns, both relative
+proc measure::regulation {envelope from to} {
+    set last {}
+    set tail {}
+    set peak -Inf
+    foreach {time amplitude} $envelope {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$amplitude > $peak} {set peak $amplitude}
+        if {$time >= $to - 50e-9} {lappend last $amplitude}
+        if {$time >= $to - 200e-9} {lappend tail $amplitude}
+    }
+    if {[llength $last] < 10} {
+        error "only [llength $last] envelope points in the last 50 ns"
+    }
+    set final [mean $last]
+    set settle ""
+    foreach {time amplitude} $envelope {
+        if {$time >= $from && $time <= $to && abs($amplitude - $final) > 0.05 * $final} {
+            set settle [expr {$time - $from}]
+        }
+    }
+    if {$settle eq ""} {
+        error "the envelope never leaves 5% of its final value"
+    }
+    if {$settle + $from >= $to - 50e-9} {
+        error "the envelope has not settled within 5% by [expr {$to - 50e-9}]"
+    }
+    set overshoot [expr {max(0.0, ($peak - $final) / $final)}]
+    set ripple [expr {([worst max $tail] - [worst min $tail]) / $final}]
+    return [list $final $settle $overshoot $ripple]
+}
+
 # Peak-to-peak of the carrier over 1 ns, 20 ns after the detector asserts
 proc measure::carrier_pp {times values detect} {
     set from [expr {$detect + 20e-9}]

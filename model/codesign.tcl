@@ -31,6 +31,20 @@ namespace eval codesign {
         gLoad 42.09e-6 cLoad 20.27e-15 unitsOut 2 unitsIn 2 rfb 75.6e3 \
         gainTarget 3.4 swingTarget 0.2 coldCurrent 0.69 pullingLimit 30.0 settleLimit 30e-9 \
         layoutCap 20e-15 minimumUnits 2]
+
+    # Amplitude control. gm1 over its current follows the EKV interpolation
+    # with n Ut of 33.6 mV at 27 C. The return ratio reads below gm1 over the
+    # critical gm by 1 + gm1 K through M1's gate-drain capacitance, K 51 Ohm
+    # (doc/records/loopgain_gm_2_m1_width.md). The floor is the difference of
+    # two sinks, so its mismatch grows as the floor falls; the loop gain's
+    # sigma is taken to grow as 1 / sqrt(floor). The equations read the
+    # worst sample at ss_cold 11% high at a floor of 0.20 (1.89 against 1.68
+    # from 30 samples of the loopgain deck with the clamp), so floorFit scales
+    # them down. The floor keeps a return ratio of 1.5 with 20% margin, for
+    # the extraction and the clamp's own mismatch. The floor's swing at ff_hot
+    # is the alc_floor bench's, and A_reg stands 10% above it.
+    variable alc [dict create slopeVoltage 0.0336 gateLoopK 51.0 floorRatio 1.5 floorMargin 1.2 \
+        floorFit 0.89 floorSwingHot 0.4207 targetMargin 1.1]
 }
 
 # Read the numeric .param lines of a SPICE file
@@ -272,6 +286,50 @@ proc codesign::sweep {params design qcap} {
     return $best
 }
 
+# gm1 at a fraction of the design current over gm1 at the design current.
+# The inversion coefficient comes from gm/I at the design current through
+# gm/I = 2 / (n Ut (1 + sqrt(1 + 4 IC))).
+proc codesign::gm_scale {gmPerAmp slopeVoltage fraction} {
+    set ratio [expr {$gmPerAmp * $slopeVoltage}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "gm/I of $gmPerAmp per volt is outside the EKV range for n Ut of $slopeVoltage V"
+    }
+    if {$fraction <= 0} {
+        error "no gm at a current fraction of $fraction"
+    }
+    set ic [expr {((2.0 / $ratio - 1) ** 2 - 1) / 4}]
+    return [expr {$fraction * (1 + sqrt(1 + 4 * $ic)) / (1 + sqrt(1 + 4 * $ic * $fraction))}]
+}
+
+# Worst-case return ratio of the drawn core at a fraction of its current
+proc codesign::floor_ratio {resonator design alc fraction} {
+    variable resHigh
+    variable gmSigma
+    set scale [gm_scale [dict get $design gmPerAmp] [dict get $alc slopeVoltage] $fraction]
+    set lower [dict replace $design gmPerAmp [expr {[dict get $design gmPerAmp] * $scale / $fraction}]]
+    set current [expr {$fraction * [dict get $design current]}]
+    set load [candidate $resonator $lower [dict get $design unitsOut] [dict get $design unitsIn] \
+        [dict get $design rfb] $current worst inf]
+    set spread [expr {(1 - 3 * $gmSigma / sqrt($fraction)) / (1 - 3 * $gmSigma)}]
+    set gm [expr {$current * [dict get $lower gmPerAmp] / $resHigh * (1 - 3 * $gmSigma / sqrt($fraction))}]
+    return [expr {[dict get $alc floorFit] * [dict get $load gain] * $spread / (1 + $gm * [dict get $alc gateLoopK])}]
+}
+
+# Lowest floor, in steps of 1% of the design current, that keeps the return
+# ratio with its margin, and the regulated amplitude above the floor's swing
+proc codesign::alc_choice {resonator design alc} {
+    set target [expr {[dict get $alc floorRatio] * [dict get $alc floorMargin]}]
+    for {set percent 5} {$percent <= 100} {incr percent} {
+        set fraction [expr {$percent / 100.0}]
+        set ratio [floor_ratio $resonator $design $alc $fraction]
+        if {$ratio >= $target} {
+            set amplitude [expr {ceil([dict get $alc targetMargin] * [dict get $alc floorSwingHot] * 100 - 1e-9) / 100.0}]
+            return [dict create floor $fraction ratio $ratio amplitude $amplitude]
+        }
+    }
+    error "no floor under the full current keeps a return ratio of $target"
+}
+
 # Print one design at a current
 proc codesign::describe {params design area unitsOut unitsIn rfb current} {
     set resonator [fbar $params $area]
@@ -312,6 +370,14 @@ proc codesign::report {} {
     puts "drawn core"
     describe $params $design [dict get $params fbar_area] [dict get $design unitsOut] [dict get $design unitsIn] \
         [dict get $design rfb] [dict get $design current]
+
+    variable alc
+    set choice [alc_choice [fbar $params [dict get $params fbar_area]] $design $alc]
+    puts "amplitude control on the drawn core"
+    puts [format "  floor           %.2f of the full current, worst-case return ratio %.2f" \
+        [dict get $choice floor] [dict get $choice ratio]]
+    puts [format "  A_reg           %.2f V at xin, zero to peak, for a floor swing of %.3f V at ff_hot" \
+        [dict get $choice amplitude] [dict get $alc floorSwingHot]]
 }
 
 # Run a deck from benches/ in the run folder and return its name = value lines

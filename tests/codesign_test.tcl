@@ -249,5 +249,29 @@ check "the same in the other order" \
     {[near [codesign::interpolate_unity {1.2 0.5 0.0} [list [parabola 1.2] [parabola 0.5] [parabola 0.0]]] 1.0 1e-9]}
 check "repeated runs fail" {[fails {codesign::interpolate_unity {0.0 0.0 1.0} {0.5 0.5 1.5}}]}
 
+puts "gm at a lower current, EKV interpolation"
+# gm/I times n Ut of 0.5 puts the inversion coefficient at 2
+check "a quarter of the current gives 0.366 of the gm" \
+    {[near [codesign::gm_scale 0.5 1.0 0.25] [expr {0.25 * 4 / (1 + sqrt(3))}] 1e-9]}
+check "the full current gives the full gm" {[near [codesign::gm_scale 0.5 1.0 1.0] 1.0 1e-12]}
+check "gm falls less than the current" {[codesign::gm_scale 0.5 1.0 0.5] > 0.5}
+check "gm/I past weak inversion fails" {[fails {codesign::gm_scale 40.0 0.0336 0.5}]}
+check "a zero fraction fails" {[fails {codesign::gm_scale 0.5 1.0 0.0}]}
+
+puts "floor and regulated amplitude of the drawn core"
+set drawn [codesign::fbar $params [dict get $params fbar_area]]
+set choice [codesign::alc_choice $drawn $codesign::design $codesign::alc]
+set floor [dict get $choice floor]
+check "the floor keeps the return ratio with its margin" \
+    {[dict get $choice ratio] >= 1.5 * [dict get $codesign::alc floorMargin]}
+check "one step lower does not" \
+    {[codesign::floor_ratio $drawn $codesign::design $codesign::alc [expr {$floor - 0.01}]] < 1.5 * [dict get $codesign::alc floorMargin]}
+check "A_reg at least 1.1 times the floor swing at ff_hot" \
+    {[dict get $choice amplitude] >= 1.1 * [dict get $codesign::alc floorSwingHot]}
+check "A_reg within 10 mV of it" \
+    {[dict get $choice amplitude] < 1.1 * [dict get $codesign::alc floorSwingHot] + 0.01}
+check "a return ratio out of reach fails" \
+    {[fails {codesign::alc_choice $drawn $codesign::design [dict replace $codesign::alc floorRatio 50.0]}]}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

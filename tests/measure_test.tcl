@@ -138,6 +138,35 @@ check_error "below fs refused" {measure::check_range [expr {0.99 * $fs}]} "*outs
 check_error "above fp refused" {measure::check_range [expr {1.01 * $fp}]} "*outside the resonator's range*"
 check_error "12 GHz mode refused" {measure::check_range 12e9} "*outside the resonator's range*"
 
+puts "regulated envelopes"
+proc envelope_rows {script} {
+    set rows {}
+    for {set index 0} {$index < 2308} {incr index} {
+        set t [expr {$index * 0.52e-9}]
+        lappend rows $t [apply [list {t} $script] $t]
+    }
+    return $rows
+}
+set falling [envelope_rows {expr {$t < 10e-9 ? 0.0 : 0.5 + 0.1 * exp(-($t - 10e-9) / 100e-9)}}]
+lassign [measure::regulation $falling 10e-9 1.2e-6] final settle overshoot ripple
+check "falling envelope final 0.5" {abs($final - 0.5) < 1e-4}
+check "falling envelope settles at 138.6 ns after from" {abs($settle - 138.6e-9) < 1e-9}
+check "falling envelope overshoot 20%" {abs($overshoot - 0.2) < 2e-3}
+check "falling envelope ripple near zero" {$ripple < 1e-4}
+set rising [envelope_rows {expr {$t < 10e-9 ? 0.0 : 0.5 * (1 - exp(-($t - 10e-9) / 100e-9))}}]
+lassign [measure::regulation $rising 10e-9 1.2e-6] final settle overshoot ripple
+check "rising envelope settles at 299.6 ns after from" {abs($settle - 299.6e-9) < 1e-9}
+check "rising envelope has no overshoot" {$overshoot < 1e-4}
+set rippled [envelope_rows {expr {$t < 10e-9 ? 0.0 : 0.5 + 0.01 * sin(2 * 3.141592653589793 * $t / 100e-9)}}]
+lassign [measure::regulation $rippled 0 1.2e-6] final settle overshoot ripple
+check "ripple of 2% each way reads 4%" {abs($ripple - 0.04) < 1e-3}
+set drifting [envelope_rows {expr {0.5 * $t / 1.2e-6}}]
+lassign [measure::regulation $drifting 10e-9 1.2e-6] final settle overshoot ripple
+check "drift over the last 200 ns reads as ripple" {$ripple > 0.16 && $ripple < 0.18}
+set stepped [envelope_rows {expr {$t < 1.17e-6 ? 0.5 : 0.6}}]
+check_error "a step in the last 50 ns is not settled" {measure::regulation $stepped 0 1.2e-6} "*not settled*"
+check_error "envelope outside the window" {measure::regulation $falling 10e-9 5e-9} "*envelope points*"
+
 puts "missing and garbled files"
 check_error "missing file" {measure::read_table [file join $folder absent.txt]} "*no waveform file*"
 set channel [open $path w]
