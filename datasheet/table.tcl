@@ -216,8 +216,8 @@ proc table::electrical {config tablePath valuesPath} {
 # whether the run must print it
 proc table::default_figures {} {
     return {
-        powerdown idd_off_ua "supply current, en low, test_en low" uA %.3g must
-        powerdown idd_off_test_ua "supply current, en low, test_en high" uA %.3g must
+        powerdown idd_off_quiet_ua "supply current, en, test_en and alc_en low" uA %.3g must
+        powerdown idd_off_ua "supply current, en low, test_en and alc_en high" uA %.3g must
         startup detect_ns "en to osc_ok" ns %.0f must
         startup xin_at_ok_mv "xin envelope when osc_ok rises" mV %.0f must
         supply_ramp detect_ns "supply at half its value to osc_ok, en tied to the supply" ns %.0f must

@@ -8,6 +8,8 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=clk}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=q}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=test_en}
 T {TSPC toggle stage, qb fed back as data} -400 -480 0 0 0.2 0.2 {}
 T {precharge-p stage} 0 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M1
@@ -222,3 +224,42 @@ C {lab_pin.sym} 1220 -270 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -300 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -300 0 0 {name=l48 sig_type=std_logic lab=qb}
 T {ratio 2 for equal edges} 1260 -310 0 0 0.2 0.2 {}
+T {stop hold, qb high while en or test_en is low} 1600 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -410 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -350 0 1 {name=l50 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1620 -380 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -380 0 0 {name=l52 sig_type=std_logic lab=en}
+T {minimum size, off while running} 1660 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M13
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -330 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -270 0 1 {name=l54 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1620 -300 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -300 0 0 {name=l56 sig_type=std_logic lab=test_en}
+T {qb is dynamic with clk low, so a stopped stage needs it held} 1660 -310 0 0 0.2 0.2 {}
