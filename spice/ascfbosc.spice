@@ -1,7 +1,10 @@
 * ascfbosc top level
 
-* The caps named cw_* are estimated wire loads of the routing between blocks.
+* The caps named cw_* and the resistor rw_vdd_core are estimated wire loads of
+* the routing between blocks.
 * Drop the ones inside a block once that block is drawn and extracted.
+.param core_strap = 1
+
 .subckt ascfbosc en test_en xin xout lo div8 osc_ok vdd vss alc_en
 
 * bias
@@ -10,8 +13,11 @@ cw_ib_core ib_core vss 5f
 cw_ib_buf ib_buf vss 5f
 cw_arm arm vss 3f
 
-* Pierce core; M1's gate joins xin here, which is where loopgain breaks the loop
-xcore xin xin xout ib_core en vdd vss pierce_core
+* Pierce core; M1's gate joins xin here, which is where loopgain breaks the loop.
+* The core's own supply strap is an estimated 1 ohm of metal, across which the
+* benches read the core current.
+xcore xin xin xout ib_core en vdd_core vss pierce_core
+rw_vdd_core vdd vdd_core {core_strap}
 cw_xin xin vss 10f
 cw_xout xout vss 10f
 
@@ -29,4 +35,11 @@ xcomparator pk ref ib_cmp en osc_ok vdd vss arm comparator
 cw_pk pk vss 2f
 cw_ref ref vss 2f
 cw_osc_ok osc_ok vss 3f
+
+* amplitude control, drawing i_alc from the core mirror's input
+xreference vtp vtn alc_en en vdd vss bandgap_ref
+xcontrol pk ref vtp vtn ib_alc ib_core alc_en en vdd vss amp_control
+cw_vtp vtp vss 2f
+cw_vtn vtn vss 2f
+cw_ib_alc ib_alc vss 3f
 .ends ascfbosc

@@ -1,0 +1,33 @@
+# Frequency pushing with the amplitude control loop closed
+
+source [file join [file dirname [info script]] measure.tcl]
+
+# Read the run
+set table [measure::run_table alc_pushing.txt]
+set times [measure::column $table time]
+set end [lindex $times end]
+set span 200e-9
+
+# Frequency of each copy once its regulated envelope has settled
+foreach copy {l h} label {low high} {
+    set xin [measure::column $table v(xin_$copy)]
+    set envelope [measure::envelope $times $xin 10e-9 $end]
+    if {[catch {measure::regulation $envelope 10e-9 $end} regulated]} {
+        puts "no regulated oscillation at the $label supply: $regulated"
+        exit 0
+    }
+    measure::figure swing_${label}_mv [expr {[lindex $regulated 0] * 1e3}]
+    set frequency($label) [measure::frequency $times $xin [expr {$end - $span}] $end]
+    if {[catch {measure::check_range $frequency($label)} message]} {
+        puts "at the $label supply, $message"
+        exit 0
+    }
+    measure::figure f_${label}_ghz [expr {$frequency($label) / 1e9}] %.6f
+}
+
+# Pushing over the supply range, as a magnitude
+set supplies [measure::spice_params [file join [file dirname [info script]] alc_pushing.spice]]
+set step [expr {[dict get $supplies vdd_high] - [dict get $supplies vdd_low]}]
+set slope [expr {($frequency(high) - $frequency(low)) / (($frequency(high) + $frequency(low)) / 2) / $step * 1e6}]
+measure::figure pushing_signed [expr {$slope}]
+measure::figure ppm_per_v [expr {abs($slope)}]

@@ -1,0 +1,121 @@
+amp_control DC transfer into the core mirror
+
+* Two copies of bias_cgm, pierce_core (no resonator, g tied to xin) and
+* amp_control: copy a runs the loop (alc_en high), copy b holds the fixed mode
+* (alc_en low). pk is swept against a fixed ref; vtp - vtn is V_t = 0.30 V.
+vsup vdd 0 {vdd}
+ven ens 0 {vdd}
+ren ens en 50
+valh alhs 0 {vdd}
+ralh alhs alc_hi 50
+vall alls 0 0
+rall alls alc_lo 50
+
+* detector outputs and target, from bench sources through resistors
+vpk pks 0 0.35
+rpk pks pk 75k
+vref refs 0 0.35
+rref refs ref 53k
+vvtp vtps 0 0.55
+rvtp vtps vtp 10k
+vvtn vtns 0 0.25
+rvtn vtns vtn 10k
+
+* copy a: loop on
+xbiasa en arma ib_corea ib_deta ib_cmpa vdd 0 ib_bufa ib_alca bias_cgm
+vcorea vdd vddca 0
+xcorea xina xina xouta ib_corea en vddca 0 pierce_core
+xdeta ib_deta ib_deta vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmpa ib_cmpa ib_cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufa ib_bufa ib_bufa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vampa vdd vddaa 0
+vialca ialca ib_corea 0
+xampa pk ref vtp vtn ib_alca ialca alc_hi en vddaa 0 amp_control
+
+* copy b: alc_en low, the fixed mode
+xbiasb en armb ib_coreb ib_detb ib_cmpb vdd 0 ib_bufb ib_alcb bias_cgm
+vcoreb vdd vddcb 0
+xcoreb xinb xinb xoutb ib_coreb en vddcb 0 pierce_core
+xdetb ib_detb ib_detb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmpb ib_cmpb ib_cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufb ib_bufb ib_bufb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vampb vdd vddab 0
+vialcb ialcb ib_coreb 0
+xampb pk ref vtp vtn ib_alcb ialcb alc_lo en vddab 0 amp_control
+
+.control
+set num_threads=1
+save i(vcorea) i(vcoreb) i(vialca) i(vialcb) i(vampa) i(vampb) v(pk) v(ref) v(xampa.o)
+* pk - ref from 0 to 0.6 V in 0.5 mV steps
+dc vpk 0.35 0.95 0.5m
+let dv = v(pk) - v(ref)
+let icore = i(vcorea)
+let icoreb = i(vcoreb)
+let ialc = i(vialca)
+let npt = length(dv)
+let ilast = npt - 1
+let icore_zero = icore[0]
+let icore_floor = icore[ilast]
+let icore_off = icoreb[0]
+* the bias must have started: the fixed mode near 750 uA at tt, never below 100 uA
+if icore_off < 100u
+  echo "alc_transfer: the fixed-mode core current is below 100 uA; the bias has not started"
+  quit 1
+end
+if icore_zero < 100u
+  echo "alc_transfer: the core current at zero pk - ref is below 100 uA; the bias has not started"
+  quit 1
+end
+let icore_zero_ua = icore_zero * 1e6
+let icore_floor_ua = icore_floor * 1e6
+let icore_off_ua = icore_off * 1e6
+let floor_ratio = icore_floor / icore_zero
+let icore_fixed_err_pct = abs(icore_off - icore_zero) / icore_off * 100
+echo "icore_zero_ua = $&icore_zero_ua"
+echo "icore_floor_ua = $&icore_floor_ua"
+echo "floor_ratio = $&floor_ratio"
+echo "icore_off_ua = $&icore_off_ua"
+echo "icore_fixed_err_pct = $&icore_fixed_err_pct"
+* i_alc at both ends of the sweep and the half point of its range
+let ialc_zero = ialc[0]
+let ialc_top = ialc[ilast]
+let ialc_zero_ua = ialc_zero * 1e6
+let ialc_top_ua = ialc_top * 1e6
+echo "ialc_zero_ua = $&ialc_zero_ua"
+echo "ialc_top_ua = $&ialc_top_ua"
+let ihalf = (ialc_zero + ialc_top) / 2
+let vt_half = -1
+if ialc_top > ialc_zero
+  meas dc vt_half find dv when ialc=ihalf rise=1
+else
+  meas dc vt_half find dv when ialc=ihalf fall=1
+end
+* a half point counts only on a range of at least 1 uA
+let half_found = 0
+let ialc_range = abs(ialc_top - ialc_zero)
+if ialc_range < 1u
+  let vt_half = -1
+end
+if vt_half > 0
+  let half_found = 1
+  let vt_half_mv = vt_half * 1e3
+  echo "vt_half_mv = $&vt_half_mv"
+end
+let falling = 0
+if half_found > 0
+  if icore_zero > 2 * icore_floor
+    let falling = 1
+  end
+end
+echo "falling = $&falling"
+* supply current of amp_control besides i_alc, at zero pk - ref and on the clamp;
+* and with alc_en low
+let iown = i(vampa) - ialc
+let iown_zero_ua = iown[0] * 1e6
+let iown_top_ua = iown[ilast] * 1e6
+let ioff_amp_na = i(vampb)[0] * 1e9
+echo "iown_zero_ua = $&iown_zero_ua"
+echo "iown_top_ua = $&iown_top_ua"
+echo "ioff_amp_na = $&ioff_amp_na"
+.endc
+.end

@@ -1,0 +1,66 @@
+# Mode-change figures: osc_ok against arm and en, and the carrier while osc_ok is high
+
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+# Read the run
+set vdd [measure::supply]
+set table [measure::run_table mode.txt]
+set times [measure::column $table time]
+set end [lindex $times end]
+set half [expr {$vdd / 2}]
+set en [measure::column $table v(en)]
+set ok [measure::column $table v(osc_ok)]
+set armRises [measure::crossings $times [measure::column $table v(xdut.arm)] $half rise]
+set okRises [measure::crossings $times $ok $half rise]
+set okFalls [measure::crossings $times $ok $half fall]
+set enFalls [measure::crossings $times $en $half fall]
+measure::figure ok_rises [llength $okRises] %d
+if {[llength $okRises] == 0} {
+    puts "osc_ok never rises"
+    exit 0
+}
+
+# osc_ok rises only after the latest rise of arm
+set earliest Inf
+foreach rise $okRises {
+    set arm -Inf
+    foreach edge $armRises {
+        if {$edge <= $rise} {set arm $edge}
+    }
+    set earliest [expr {min($earliest, $rise - $arm)}]
+}
+measure::figure ok_after_arm_ns [expr {$earliest * 1e9}]
+
+# osc_ok falls only where en falls first, within 50 ns
+set unexplained 0
+foreach fall $okFalls {
+    set explained 0
+    foreach edge $enFalls {
+        if {$edge <= $fall && $fall - $edge < 50e-9} {set explained 1}
+    }
+    incr unexplained [expr {!$explained}]
+}
+measure::figure ok_falls_en_high $unexplained %d
+
+# Carrier from 20 ns after each rise of osc_ok until it falls or the run ends
+set smallest Inf
+foreach rise $okRises {
+    set stop $end
+    foreach fall $okFalls {
+        if {$fall > $rise} {
+            set stop [expr {min($stop, $fall)}]
+        }
+    }
+    if {$stop - $rise < 30e-9} {
+        continue
+    }
+    set cycles [measure::envelope $times [measure::column $table v(lo)] [expr {$rise + 20e-9}] $stop]
+    set smallest [expr {min($smallest, 2 * [measure::worst min [lmap {time amplitude} $cycles {set amplitude}]])}]
+}
+if {$smallest != Inf} {
+    measure::figure lo_min_mv [expr {$smallest * 1e3}]
+}
+
+# Regulated xin swing over the last 50 ns
+set cycles [measure::envelope $times [measure::column $table v(xin)] [expr {$end - 50e-9}] $end]
+measure::figure swing_end_mv [expr {[measure::mean [lmap {time amplitude} $cycles {set amplitude}]] * 1e3}]

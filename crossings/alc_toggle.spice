@@ -1,0 +1,33 @@
+ascfbosc with the loop closed, en low and high again during steady oscillation
+
+.include $ROOT/model/fbar_params.spice
+.include $ROOT/model/fbar.spice
+.include $ROOT/benches/mixer_load.spice
+.include $ROOT/spice/prescaler_div8.spice
+.include $ROOT/spice/ascfbosc.spice
+
+* en at 10 ns, low from 1.0 us to 1.2 us, with alc_en high
+vdd vdd 0 {vdd}
+ven en_source 0 pwl(0 0 10n 0 10.1n {vdd} 1u {vdd} 1.0001u 0 1.2u 0 1.2001u {vdd})
+ren en_source en 50
+vtest test_source 0 {vdd}
+rtest test_source test_en 50
+valc alc_source 0 {vdd}
+ralc alc_source alc_en 50
+
+xdut en test_en xin xout lo div8 osc_ok vdd 0 alc_en ascfbosc
+xres xin xout 0 fbar
+xload lo 0 mixer_load
+cdiv8 div8 0 5f
+
+.options vntol=1e-9 abstol=1e-14
+.save v(en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 2.2u 0 10p
+wrdata mode.txt v(en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
+.endc
+.end

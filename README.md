@@ -1,16 +1,17 @@
 # ascfbosc
 
-ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. A single NMOS transconductor sustains oscillation in a Pierce loop around an off-die thin-film bulk acoustic resonator (FBAR), and a constant-gm bias sets its current from one poly resistor. A common-source buffer drives the carrier (lo) into a mixer-like load. A divide-by-8 TSPC prescaler and a SystemVerilog window counter form a production test mode, in which a logic tester reads the frequency as a count against its own 100 MHz clock. A peak detector with a comparator raises osc_ok once the resonator swing is usable.
+ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. A single NMOS transconductor sustains oscillation in a Pierce loop around an off-die thin-film bulk acoustic resonator (FBAR), and a constant-gm bias sets its current from one poly resistor. A common-source buffer drives the carrier (lo) into a mixer-like load. A divide-by-8 TSPC prescaler and a SystemVerilog window counter form a production test mode, in which a logic tester reads the frequency as a count against its own 100 MHz clock. A peak detector with a comparator raises osc_ok once the resonator swing is usable. With alc_en high, an amplitude control loop closes the detector onto the core's bias: the core starts at full current and then runs at the current that holds one regulated amplitude, as Otis proposes in section 7.3.2 (Amplitude Control Loop). With alc_en low the core keeps its fixed constant-gm bias, which is the mode of the specification's rows.
 
 ```
                  vdd                                       ref_clk start
                   |                                          |     |
- en --> bias_cgm --ib_core--> pierce_core --xin-+--> lo_buffer --lo--+--> mixer-like load
-          |  |                 |  C2   C1  |    |                    |
-          |  +--ib_det--+      |  xin  xout|    +--> peak_detector   +--> prescaler_div8 --div8--> freq_counter --> count, done
-          |             |      +-----------+          |  pk, ref        (test_en)
-          +--ib_cmp--+  +---------------------------> |
-                     +-----------------------------> comparator --> osc_ok
+ en --> bias_cgm --ib_core--+--> pierce_core --xin-+--> lo_buffer --lo--+--> mixer-like load
+          |  |              |    |  C2   C1  |     |                    |
+          |  |      i_alc --+    |  xin  xout|     +--> peak_detector   +--> prescaler_div8 --div8--> freq_counter --> count, done
+          |  |        ^          +-----------+           |  pk, ref       (en and test_en)
+          |  +--ib_det|-----------------------------> |  |
+          +--ib_cmp--+|                                  +--> comparator --> osc_ok
+                      +--- amp_control <--- pk, ref ----+   (alc_en; V_t from bandgap_ref)
 ```
 
 xin and xout are pads of 150 fF each, with 0.4 nH bond wires to the FBAR. The FBAR is a Butterworth-Van Dyke bench model (model/fbar.spice), and every value of it is in model/fbar_params.spice.
@@ -22,8 +23,9 @@ The user guide, with integration notes, figures and curves, is doc/datasheet.md.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| en | input | enable; low powers every block down |
-| test_en | input | runs the prescaler; low stops it and its current |
+| en | input | enable; low powers every block down, whatever test_en and alc_en are |
+| test_en | input | runs the prescaler while en is high; low stops it and its current |
+| alc_en | input | high closes the amplitude control loop onto the core bias; low keeps the fixed bias |
 | xin, xout | analog | FBAR terminals; xin is M1's gate (C2 side), xout its drain (C1 side) |
 | lo | output | carrier to the mixer-like load |
 | div8 | output | prescaled clock, full swing, to the counter |
@@ -35,15 +37,17 @@ The user guide, with integration notes, figures and curves, is doc/datasheet.md.
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias_cgm | xschem/bias_cgm.sch | beta multiplier on res_high_po, start-up, fast-start pulse, arm delay, sinks ib_core, ib_det, ib_cmp and ib_buf |
+| bias_cgm | xschem/bias_cgm.sch | beta multiplier on res_high_po, start-up, fast-start pulse, arm delay, sinks ib_core, ib_det, ib_cmp, ib_buf and ib_alc |
 | pierce_core | xschem/pierce_core.sch, layout/pierce_core.tcl | M1, M2 source, M3 mirror, triode feedback bias, C1 and C2 in cap_mim_m3_1, drawn in Magic |
 | lo_buffer | xschem/lo_buffer.sch | common source, AC-coupled from xin, biased by a replica from ib_buf, with a poly load |
-| lo_squarer | xschem/lo_squarer.sch | AC-coupled self-biased inverter, gated by test_en |
+| lo_squarer | xschem/lo_squarer.sch | AC-coupled self-biased inverter, gated by en and test_en |
 | tspc_div2 | xschem/tspc_div2.sch | one TSPC toggle stage |
 | peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference, emptied while en is low |
 | comparator | xschem/comparator.sch | continuous-time comparator with hysteresis, output gated by en and arm |
+| amp_control | xschem/amp_control.sch | proportional-integral transconductor on pk - ref against V_t, whose output i_alc is drawn from the core mirror's input, clamped at the core's floor current, gated by en and alc_en |
+| bandgap_ref | xschem/bandgap_ref.sch | current-mode bandgap on the kit's PNP with start-up, giving V_t as the difference of two taps on matched poly resistors, on while en and alc_en are high |
 | prescaler_div8 | spice/prescaler_div8.spice | squarer and three tspc_div2 |
-| ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks |
+| ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks and an estimated 1 ohm strap on the core's supply, across which the benches read the core current |
 | freq_counter | rtl/freq_counter.sv | window counter |
 
 The co-design script model/codesign.tcl implements the total drain loading of Otis, "The Design and Implementation of an Ultra Low Power RF Oscillator Using Micromachined Resonators", section 5.3.1, equation (5.17). Each loss of this circuit that (5.17) lacks is a term of its own, computed from element values at the operating point: M1's gate resistor with M1's gate capacitance (at xin, across the resonator and at xout), the gate resistor's return of gm1 through Cgd, the mirror's gate coupling at xout, the input of the buffer and detector at xin, and the phase lag that the gate resistor gives gm1. Run `tclsh model/codesign.tcl` to sweep the membrane area and the C1 and C2 units, each with the largest feedback resistance that settles xin within 30 ns, for the lowest current at which gm1 over the critical gm is at least 3.4 in the worst case (resistor high, capacitor high, cold, gm1 at -3 sigma, 20 fF of wiring on each node). The drawn core adopts its area of 0.25, its two 73 fF units for each of C1 and C2 and its 75 kOhm. It does not adopt its current of 413 uA, because M1's current density sets xin's DC level, which biases the DC-coupled peak detector, and at 413 uA xin sits 48 mV lower at tt. Whole-IP power at tt is 2.70 mW at 729 uA in the run of the results below, inside its 3.0 mW budget. At the drawn core's 729 uA the script prints gm1 over the critical gm of 6.91 at tt and 5.48 in the worst case, a margin of 1.61, and 5.28 with an estimated MIM Q of 500. The kit's cap_mim_m3_1 model carries only the series resistance of its metal and vias (a Q of several thousand at 1.9 GHz) and no bottom-plate parasitic, so the simulated rows see almost no capacitor loss, and the extraction adds the plates' wiring. Note that the loopgain bench's double-injection return ratio reads below gm1 over the critical gm (4.72 against 6.05 at tt on the extracted core), because M1's gate-drain capacitance returns the xout swing into the break, while the two give the same critical gm. The codesign bench reads the core from the netlist by role, so the schematic and a flat extraction with one device a finger read alike.

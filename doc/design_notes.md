@@ -106,9 +106,11 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Logic bench stopped in Icarus.** A case statement over a string scenario name stopped vvp with an operand width error, after it had run the wrong scenario. The bench compares the name with if and else.
 
-**Squarer current with en low.** The powerdown deck read 99 uA at tt with en low and test_en high, against 0.011 uA with test_en low. The squarer's switched rails follow test_en alone, so its self-biased inverters sit at their switching point whenever test_en is high, whatever en is. The circuit is unchanged, and the datasheet asks you to hold test_en low whenever en is low.
+**Squarer current with en low.** The powerdown deck read 99 uA at tt with en low and test_en high, against 0.011 uA with test_en low. The squarer's switched rails, input hold and output gate followed test_en alone, so its self-biased inverters sat at their switching point whenever test_en was high, whatever en was. A small NAND of en and test_en now makes the stop signal, and its inverter the run signal, which replace test_en everywhere in the squarer. No device was added on the lo path. With en low, test_en and alc_en high, the IP now draws 0.0042 uA at tt (`signoff sim signoff/ascfbosc.toml powerdown --corner tt`, before the amplitude control cells were wired in).
 
-**Stopped prescaler draws 3.5 uA at ss_cold.** With en and test_en both low, the powerdown deck read 3.5 uA at ss_cold, 0.92 uA at ff_hot and 0.011 uA at tt. An operating point of the same deck at ss_cold put nearly all of it in prescaler_div8, in six devices of about 0.97 uA each. The state of the stopped stages that causes it was not examined further, the circuit is unchanged, and the datasheet gives the figure at each corner.
+**Stopped prescaler draws 3.5 uA at ss_cold.** With en and test_en both low, the powerdown deck read 3.5 uA at ss_cold, 0.92 uA at ff_hot and 0.011 uA at tt, nearly all in prescaler_div8. With the squarer stopped, sq sits low, so every stage's clock is low, the second stage is precharged high, both of the devices that drive qb are off, and qb floated to 0.81 V in all three stages at ss_cold. The two devices that qb drives then carried 0.97 uA each. Two minimum PMOS devices in each stage now pull qb high while en or test_en is low. That sets q low, so the next stage's clock is low too, and every gate node sits at a rail. The stopped prescaler alone draws 43 pA at ss_cold.
+
+**Off PMOS leakage at ff_hot.** At ff_hot an off pfet_01v8 leaks about 57 nA per um of width, over a thousand times an off nfet_01v8. In the stopped squarer, 128 nA flowed through its 8 um header and the first inverter into an NMOS hold device. The hold device is now a PMOS that holds the inverter's input high while stopped, so its NMOS is off in series with the header, and the run inverter's PMOS is the minimum width. The IP with en low drew 0.79 uA at ff_hot against 0.93 uA before, with the amplitude control cells not yet wired in. The rest is off PMOS devices in the prescaler, bias_cgm and comparator, about 0.1 uA each.
 
 ## Layout
 
