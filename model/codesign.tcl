@@ -40,11 +40,11 @@ namespace eval codesign {
     # sigma is taken to grow as 1 / sqrt(floor). The equations read the
     # worst sample at ss_cold 11% high at a floor of 0.20 (1.89 against 1.68
     # from 30 samples of the loopgain deck with the clamp), so floorFit scales
-    # them down. The floor keeps a return ratio of 1.5 with 20% margin, for
-    # the extraction and the clamp's own mismatch. The floor's swing at ff_hot
-    # is the alc_floor bench's, and A_reg stands 10% above it.
-    variable alc [dict create slopeVoltage 0.0336 gateLoopK 51.0 floorRatio 1.5 floorMargin 1.2 \
-        floorFit 0.89 floorSwingHot 0.4207 targetMargin 1.1]
+    # them down. The floor keeps a return ratio of 1.5 with 10% margin. The
+    # floor's swing at ff_hot is the alc_floor bench's, and A_reg stands 20%
+    # above it, which is 1.1 times the least that row alc_floor allows.
+    variable alc [dict create slopeVoltage 0.0336 gateLoopK 51.0 floorRatio 1.5 floorMargin 1.1 \
+        floorFit 0.89 floorSwingHot 0.4207 targetMargin 1.2]
 }
 
 # Read the numeric .param lines of a SPICE file

@@ -266,10 +266,10 @@ check "the floor keeps the return ratio with its margin" \
     {[dict get $choice ratio] >= 1.5 * [dict get $codesign::alc floorMargin]}
 check "one step lower does not" \
     {[codesign::floor_ratio $drawn $codesign::design $codesign::alc [expr {$floor - 0.01}]] < 1.5 * [dict get $codesign::alc floorMargin]}
-check "A_reg at least 1.1 times the floor swing at ff_hot" \
-    {[dict get $choice amplitude] >= 1.1 * [dict get $codesign::alc floorSwingHot]}
+check "A_reg at least its margin times the floor swing at ff_hot" \
+    {[dict get $choice amplitude] >= [dict get $codesign::alc targetMargin] * [dict get $codesign::alc floorSwingHot]}
 check "A_reg within 10 mV of it" \
-    {[dict get $choice amplitude] < 1.1 * [dict get $codesign::alc floorSwingHot] + 0.01}
+    {[dict get $choice amplitude] < [dict get $codesign::alc targetMargin] * [dict get $codesign::alc floorSwingHot] + 0.01}
 check "a return ratio out of reach fails" \
     {[fails {codesign::alc_choice $drawn $codesign::design [dict replace $codesign::alc floorRatio 50.0]}]}
 
