@@ -52,9 +52,9 @@ C {lab_pin.sym} 420 30 0 1 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {turns the bias around, 5 uA} 460 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mn0
-W=4
+W=32
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,11 +69,11 @@ C {lab_pin.sym} 820 -30 0 1 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 30 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {W 4 L 1, Vdsat near 60 mV for headroom at the floor current} 860 -70 0 0 0.2 0.2 {}
+T {W 32 L 1, Vdsat near 40 mV at ss_cold keeps the sinks over 110 mV clear of triode at the floor current} 860 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mns
-W=4
+W=32
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,11 +88,11 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l20 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 30 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {bleed of the peak hold, 5 uA} 1260 -70 0 0 0.2 0.2 {}
+T {bleed of the peak hold, 5 uA, same size as Mn0} 1260 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mnr
-W=4
+W=32
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,11 +107,11 @@ C {lab_pin.sym} 20 190 0 1 {name=l24 sig_type=std_logic lab=sr}
 C {lab_pin.sym} -20 220 0 0 {name=l25 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {bleed of the reference, 5 uA} 60 150 0 0 0.2 0.2 {}
+T {bleed of the reference, 5 uA, same size as Mn0} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mnh
-W=4
+W=32
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 420 190 0 1 {name=l28 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 380 220 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 220 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {bleed of the rest level, 5 uA} 460 150 0 0 0.2 0.2 {}
+T {bleed of the rest level, 5 uA, same size as Mn0} 460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 220 0 0 {name=Mf
 W=4
 L=0.15
