@@ -90,6 +90,10 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **osc_ok back before arm after an en toggle.** While en was low the hold switch shared pk's stored peak onto shf, and the comparator, gated by en alone, tripped 35 ns after en returned at ss_cold, while arm was still low. The comparator's output gate now takes arm as a third input, and two small switches in the detector (Mdk, Mds) pull pk and shf to vss while en is low. In a copy of the toggle deck at ss_cold that also saves them, pk and shf were below 11 mV 5 ns after en fell. In the toggle deck itself osc_ok rises 0.7 ns after arm.
 
+**Detector sinks short of headroom at the floor.** With the core at a quarter of its current, xin's DC falls and the followers' sources with it. Sinks of W 2 um and L 2 um kept 56 mV of saturation margin at ss_cold, and W 4 um with L 1 um still only 83 mV against 100 mV. Wider followers (W 8 um, with the replica at W 24 um) raised the margin to 126 mV, but they sit deeper in weak inversion, where the threshold offset follows temperature, and the threshold spread from 128 mV to 157 mV over the corners. The followers keep their sizes, and the sinks and their mirror are W 32 um and L 1 um in 8 fingers, which gives 113 mV at ss_cold (`signoff sim signoff/ascfbosc.toml detector_headroom --corner ss_cold`) with the threshold unchanged.
+
+**Detector delay read negative at ss_cold.** The detector bench prints delay_ns as the time from the ramp's 140 mV point to osc_ok, so it is the threshold's distance from 140 mV turned into time, and it goes negative wherever the reading is below 140 mV (132.9 mV at ss_cold gives -23.8 ns). A second ramp at half the slope in a copy of the bench showed that the comparator trips about 100 ns after pk crosses ref at ss_cold, so the static threshold is near 95 mV there and the printed threshold holds only at the bench's 0.3 V/us ramp. The bench is unchanged, and no row reads delay_ns.
+
 ## Squarer, prescaler and counter
 
 **Squarer dead at ss_cold.** With nfet_01v8 the self-biased inverter sat at mid-rail with both devices barely on at 1.62 V and -40 C, and sq stayed near 1 V. The three gain stages now use nfet_01v8_lvt.
@@ -111,6 +115,20 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **Stopped prescaler draws 3.5 uA at ss_cold.** With en and test_en both low, the powerdown deck read 3.5 uA at ss_cold, 0.92 uA at ff_hot and 0.011 uA at tt, nearly all in prescaler_div8. With the squarer stopped, sq sits low, so every stage's clock is low, the second stage is precharged high, both of the devices that drive qb are off, and qb floated to 0.81 V in all three stages at ss_cold. The two devices that qb drives then carried 0.97 uA each. Two minimum PMOS devices in each stage now pull qb high while en or test_en is low. That sets q low, so the next stage's clock is low too, and every gate node sits at a rail. The stopped prescaler alone draws 43 pA at ss_cold.
 
 **Off PMOS leakage at ff_hot.** At ff_hot an off pfet_01v8 leaks about 57 nA per um of width, over a thousand times an off nfet_01v8. In the stopped squarer, 128 nA flowed through its 8 um header and the first inverter into an NMOS hold device. The hold device is now a PMOS that holds the inverter's input high while stopped, so its NMOS is off in series with the header, and the run inverter's PMOS is the minimum width. The IP with en low drew 0.79 uA at ff_hot against 0.93 uA before, with the amplitude control cells not yet wired in. The rest is off PMOS devices in the prescaler, bias_cgm and comparator, about 0.1 uA each.
+
+## Amplitude control
+
+**Floor chosen from the loop gain at the floor.** A bench current source drew a multiple of the ib_alc sink from the core mirror's input, in copies of the loopgain deck run over 30 samples. The worst return ratio at ss_cold was 2.11 with the core at 28% of its current, 1.96 at 25%, 1.79 at 22% and 1.68 at 20%. The review's figure of 1.58 at a quarter came from gm1 scaled linearly with the current, while M1 works in moderate inversion. The co-design script now scales gm1 by the EKV interpolation, reads the mismatch of the floor, the difference of two sinks, as growing with 1 / sqrt(floor), and is fitted to the 20% run. It chooses a floor of 0.20 for a return ratio of 1.5 with 10% margin.
+
+**Core current read across a strap.** ngspice's .probe reaches only a top-level instance, and the extracted core renumbers its devices, so no bench could read the core's own current inside the IP. spice/ascfbosc.spice now feeds the core through an estimated 1 ohm of supply metal, and the benches read the core current as the drop across it. In a copy of the floor deck with an ammeter in series, the two readings agreed to five digits (217.79 uA at tt).
+
+**Bandgap stuck at two thirds of its current at ss_cold.** After a supply ramp and in the operating point, V_t sat at 207 mV instead of 332 mV at ss_cold. In that state Q1 carried almost no current, so the core's own difference signal was about 1 mV, and the error amplifier's systematic offset of 1.1 mV balanced it. The offset came from its W 2 um mirror loads, whose threshold differs from the W 4 um sources' through the narrow-width effect. The loads are now W 1 um at L 4 um, at the sources' current density, the offset is 0.7 mV to 1.7 mV, and the operating point, the supply ramp and the en step all find the right state at every corner.
+
+**Bandgap start-up oscillated after en.** A strong kick device and no capacitance on the amplifier's first node made V_t overshoot to 1.1 V and relax for three or four cycles, so V_t took 0.8 us to 1.2 us to settle. The node that carries the eight PNPs is slower than the other, so the positive-feedback path wins during a fast transient. A 10 um MIM capacitor on the first node and a weaker kick (L 4 um) settle it in 0.4 us to 0.5 us. A start-up that released on a current threshold let go before the PNPs conducted, and one with a weaker sense device latched ff_hot at 39 uA, because an NMOS threshold does not track Vbe. The sense device's gate now sits on the first node.
+
+**Input pairs saturated by the common-mode gap.** Pairing pk with ref and vtp with vtn left each pair 0.3 V out of balance at the operating point, so tail mismatch became offset and the transconductance followed ref - vtn. pk now faces vtp and ref faces vtn, each pair sees only about 0.1 V, each leg has its own tail, and 100 kOhm of res_high_po between the sources keeps the stage linear to about 0.28 V. With the pairs' wells on their sources, the second pair's drains had 80 mV at ff_hot; the wells are on vdd, whose body effect lifts the sources.
+
+**i_alc spike at enable.** The knee pull-down, which holds the integrator just at the output device's threshold while the error is negative, started fully on and pushed 21.8 uA of i_alc at enable. Its current is now limited to the input stage's own.
 
 ## Layout
 
