@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png sim crossings tests model-test signoff test clean
+.PHONY: all netlists layout layout-png sim crossings mode-changes tests model-test signoff test clean
 
 all: netlists logic
 
@@ -47,13 +47,20 @@ sim: netlists logic layout
 
 # Run each block's shortest bench, and the start-up, at the crossings of the
 # corner ranges; these runs stay outside CI
-CROSSING_BENCHES := bias_start bias_loop loopgain buffer_ac detector prescaler codesign startup
+CROSSING_BENCHES := bias_start bias_loop loopgain buffer_ac detector prescaler codesign startup alc
 CROSSING_CORNERS := ss_cold_lv,ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high
 
 crossings: netlists logic layout
 	@mkdir -p build/crossings
 	signoff sim crossings/ascfbosc_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings/runs 2>&1 | tee build/crossings/crossings.log
+
+# Change modes with the loop closed: alc_en low and high, en low and high,
+# and a supply ramp, each at the slow cold and fast hot corners (outside CI)
+mode-changes: netlists logic layout
+	@mkdir -p build/crossings
+	signoff sim crossings/ascfbosc_crossings.toml alc_mode alc_toggle alc_ramp --corner ss_cold,ff_hot \
+		--samples 0 --out build/crossings/modes 2>&1 | tee build/crossings/modes.log
 
 # Run the project's own tests
 tests: netlists logic

@@ -20,10 +20,15 @@ if {[llength $okRises] == 0} {
     exit 0
 }
 
-# osc_ok rises only after the latest rise of arm
+# osc_ok rises only after the latest rise of arm; a rise with no arm before
+# it is timed against the next one, which reads negative
+if {[llength $armRises] == 0} {
+    puts "arm never rises"
+    exit 0
+}
 set earliest Inf
 foreach rise $okRises {
-    set arm -Inf
+    set arm [lindex $armRises 0]
     foreach edge $armRises {
         if {$edge <= $rise} {set arm $edge}
     }
