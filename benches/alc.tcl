@@ -38,12 +38,16 @@ measure::figure f_osc_ghz [expr {$frequency / 1e9}] %.6f
 
 # Regulated swing at xin, zero to peak, over the last 50 ns
 set envelope [measure::envelope $times $xin $enable $stop]
-lassign [measure::regulation $envelope $enable $stop] final settle overshoot ripple
-measure::figure swing_mv [expr {$final * 1e3}]
-measure::figure swing_ratio [expr {$final / $target}] %.4f
-measure::figure settle_us [expr {$settle * 1e6}] %.4f
-measure::figure overshoot_pct [expr {$overshoot * 100}] %.3f
-measure::figure ripple_pct [expr {$ripple * 100}] %.3f
+if {[catch {measure::regulation $envelope $enable $stop} regulated]} {
+    puts "no regulated swing: $regulated"
+} else {
+    lassign $regulated final settle overshoot ripple
+    measure::figure swing_mv [expr {$final * 1e3}]
+    measure::figure swing_ratio [expr {$final / $target}] %.4f
+    measure::figure settle_us [expr {$settle * 1e6}] %.4f
+    measure::figure overshoot_pct [expr {$overshoot * 100}] %.3f
+    measure::figure ripple_pct [expr {$ripple * 100}] %.3f
+}
 
 # Detector: edges after enable, then the carrier 20 ns later and at the end
 set okEdges [measure::crossings $times [measure::column $table v(osc_ok)] [expr {$vdd / 2}] rise]

@@ -16,6 +16,7 @@ set tests {
     {flow report reader} {tclsh tests/flow_report_test.tcl}
     {output levels} {tclsh tests/levels_test.tcl}
     {mode-change measurement} {tclsh tests/mode_test.tcl}
+    {amplitude control measurement} {tclsh tests/alc_test.tcl}
     {datasheet scripts} {tclsh tests/datasheet_scripts_test.tcl}
     {datasheet tables} {tclsh tests/datasheet_table_test.tcl}
     {model bench measurements and model} {tclsh tests/model_test.tcl}
