@@ -1,7 +1,7 @@
 Bandgap target V_t against the peak detector's reading at the regulated amplitude
 .param a_reg = 0.47
 * design value of V_t, the detector's pk - ref at a_reg at tt
-.param vt_design = 0.262
+.param vt_design = 0.270
 .csparam vt_design = {vt_design}
 .param xin_dc = 0.52
 .param t_en = 10n

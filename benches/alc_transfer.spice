@@ -2,7 +2,7 @@ amp_control DC transfer into the core mirror
 
 * Two copies of bias_cgm, pierce_core (no resonator, g tied to xin) and
 * amp_control: copy a runs the loop (alc_en high), copy b holds the fixed mode
-* (alc_en low). pk is swept against a fixed ref; vtp - vtn is V_t = 0.30 V.
+* (alc_en low). pk is swept against a fixed ref; vtp - vtn is V_t = 0.262 V.
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
 ren ens en 50
@@ -16,9 +16,9 @@ vpk pks 0 0.35
 rpk pks pk 75k
 vref refs 0 0.35
 rref refs ref 53k
-vvtp vtps 0 0.55
+vvtp vtps 0 0.46
 rvtp vtps vtp 10k
-vvtn vtns 0 0.25
+vvtn vtns 0 0.197
 rvtn vtns vtn 10k
 
 * copy a: loop on

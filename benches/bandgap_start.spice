@@ -1,5 +1,5 @@
 Bandgap start-up from a supply ramp and from en
-.param vt_design = 0.262
+.param vt_design = 0.270
 .csparam vt_design = {vt_design}
 
 * supply ramp over 10 us, en low from 14 us to 16 us with 100 ps edges

@@ -331,17 +331,17 @@ C {lab_pin.sym} 20 910 0 1 {name=l67 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 880 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 400 880 0 0 {name=R1
 W=0.35
-L=102
+L=408
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 850 0 1 {name=l69 sig_type=std_logic lab=s1a}
 C {lab_pin.sym} 400 910 0 1 {name=l70 sig_type=std_logic lab=s1b}
 C {lab_pin.sym} 380 880 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {100 kOhm: gm_ota = 1/(R1 + 2/gm), about 3.6 uS, linear to about 0.28 V} 460 810 0 0 0.2 0.2 {}
+T {400 kOhm: each pair stays linear over ref - vtn (0.1 to 0.25 V) plus the error} 460 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 880 0 0 {name=R2
 W=0.35
-L=102
+L=408
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -425,7 +425,7 @@ C {lab_pin.sym} 820 1100 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {I(y)/2 to the output source} 860 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mw
 W=2
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,9 +441,10 @@ C {lab_pin.sym} 1220 1070 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1100 0 0 {name=l92 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1220 1130 0 1 {name=l93 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1220 1100 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {short, so that w follows y within tens of ns at enable} 1260 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Mos2
 W=2
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -462,18 +463,18 @@ C {lab_pin.sym} 20 1320 0 1 {name=l98 sig_type=std_logic lab=vdd}
 T {output source, I(y)/2} 60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1320 0 0 {name=Rz
 W=0.35
-L=408
+L=816
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 1290 0 1 {name=l99 sig_type=std_logic lab=o}
 C {lab_pin.sym} 400 1350 0 1 {name=l100 sig_type=std_logic lab=c}
 C {lab_pin.sym} 380 1320 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {408 kOhm: PI zero with Ci at 1.3 MHz} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1320 0 0 {name=Ci model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+T {816 kOhm: PI zero with Ci at 1.3 MHz} 460 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1320 0 0 {name=Ci model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1290 0 1 {name=l102 sig_type=std_logic lab=c}
 C {lab_pin.sym} 800 1350 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {0.3 pF integrating capacitor, referred to vdd} 860 1250 0 0 0.2 0.2 {}
+T {0.15 pF integrating capacitor, referred to vdd} 860 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1320 0 0 {name=Mro
 W=0.42
 L=0.15
@@ -512,9 +513,9 @@ C {lab_pin.sym} -20 1540 0 0 {name=l109 sig_type=std_logic lab=ena}
 C {lab_pin.sym} 20 1570 0 1 {name=l110 sig_type=std_logic lab=c}
 C {lab_pin.sym} 20 1540 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1540 0 0 {name=Mcl
-W=72
+W=80
 L=2
-nf=18
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -529,7 +530,7 @@ C {lab_pin.sym} 420 1510 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1540 0 0 {name=l113 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 1570 0 1 {name=l114 sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 1540 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {clamp: 18 fingers = 3.6 units (18 uA at tt); its finger count sets the floor} 460 1470 0 0 0.2 0.2 {}
+T {clamp: 20 fingers = 4.0 units (20 uA at tt), floor 0.20 of full current; its finger count sets the floor} 460 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1540 0 0 {name=Mvi
 W=1
 L=1
@@ -639,11 +640,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 1730 0 1 {name=l136 sig_type=std_logic lab=o}
+C {lab_pin.sym} 1220 1730 0 1 {name=l136 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1180 1760 0 0 {name=l137 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 1790 0 1 {name=l138 sig_type=std_logic lab=m}
-C {lab_pin.sym} 1220 1760 0 1 {name=l139 sig_type=std_logic lab=o}
-T {pulls o down to the knee} 1260 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1760 0 1 {name=l139 sig_type=std_logic lab=c}
+T {pulls c, not o, so that no kick through Rz reaches Mvi} 1260 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1980 0 0 {name=Mpe
 W=8
 L=4
@@ -686,3 +687,158 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1980 0 0 {name=Cq model=cap_mim_m3_1 W=8 L
 C {lab_pin.sym} 800 1950 0 1 {name=l148 sig_type=std_logic lab=q}
 C {lab_pin.sym} 800 2010 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {slows the knee loop} 860 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1980 0 0 {name=Mfx
+W=8
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1950 0 1 {name=l150 sig_type=std_logic lab=e}
+C {lab_pin.sym} 1180 1980 0 0 {name=l151 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 2010 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1980 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {I(x), a copy of Mx} 1260 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=Mfy
+W=4
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2170 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2200 0 0 {name=l155 sig_type=std_logic lab=w}
+C {lab_pin.sym} 20 2230 0 1 {name=l156 sig_type=std_logic lab=e}
+C {lab_pin.sym} 20 2200 0 1 {name=l157 sig_type=std_logic lab=vdd}
+T {I(y), from w} 60 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=Mft
+W=1
+L=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2170 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2200 0 0 {name=l159 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 420 2230 0 1 {name=l160 sig_type=std_logic lab=e}
+C {lab_pin.sym} 420 2200 0 1 {name=l161 sig_type=std_logic lab=vdd}
+T {about 0.1 uA more: the dead band, about 30 mV of error} 460 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=Mfc
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2170 0 1 {name=l162 sig_type=std_logic lab=f}
+C {lab_pin.sym} 780 2200 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2230 0 1 {name=l164 sig_type=std_logic lab=e}
+C {lab_pin.sym} 820 2200 0 1 {name=l165 sig_type=std_logic lab=vss}
+T {cascode: e, a small node, takes the swing while Mfy wins, and f stays near its diode voltage} 860 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=Mfd
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2170 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 2200 0 0 {name=l167 sig_type=std_logic lab=f}
+C {lab_pin.sym} 1220 2230 0 1 {name=l168 sig_type=std_logic lab=f}
+C {lab_pin.sym} 1220 2200 0 1 {name=l169 sig_type=std_logic lab=vdd}
+T {carries only the excess of Mfx over Mfy and Mft} 1260 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=Mfm
+W=2
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2390 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2420 0 0 {name=l171 sig_type=std_logic lab=f}
+C {lab_pin.sym} 20 2450 0 1 {name=l172 sig_type=std_logic lab=k}
+C {lab_pin.sym} 20 2420 0 1 {name=l173 sig_type=std_logic lab=vdd}
+T {times 2} 60 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2420 0 0 {name=Mgd
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2390 0 1 {name=l174 sig_type=std_logic lab=k}
+C {lab_pin.sym} 380 2420 0 0 {name=l175 sig_type=std_logic lab=k}
+C {lab_pin.sym} 420 2450 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2420 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2420 0 0 {name=Mgo
+W=2
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2390 0 1 {name=l178 sig_type=std_logic lab=o}
+C {lab_pin.sym} 780 2420 0 0 {name=l179 sig_type=std_logic lab=k}
+C {lab_pin.sym} 820 2450 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2420 0 1 {name=l181 sig_type=std_logic lab=vss}
+T {times 2 again, sinking from o: about 11 uS past the dead band} 860 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2420 0 0 {name=Cd model=cap_mim_m3_1 W=10.6 L=10.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2390 0 1 {name=l182 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1200 2450 0 1 {name=l183 sig_type=std_logic lab=k}
+T {0.22 pF: while pk rises fast, s1a pushes its rate into k, so that i_alc rises before the envelope reaches A_reg} 1260 2350 0 0 0.2 0.2 {}

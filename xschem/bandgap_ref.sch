@@ -221,7 +221,7 @@ C {lab_pin.sym} 1620 250 0 1 {name=l43 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 220 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {1.5 uA into R1, Q2 and R2b} 1660 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 220 0 0 {name=Mpo
-W=3.8
+W=3.95
 L=4
 nf=1
 mult=1
