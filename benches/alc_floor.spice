@@ -4,8 +4,8 @@ Core at its floor current, held by amp_control's clamp, with the detector
 .include $ROOT/model/fbar.spice
 .include $ROOT/benches/mixer_load.spice
 
-* start the resonator near 30% of its steady amplitude at tt
-.param fbar_kick = 22
+* start the resonator near 10% of its steady amplitude at tt, below the floor's swing at every corner
+.param fbar_kick = 7
 
 vsup vdd 0 {vdd}
 ven ens 0 {vdd}
@@ -38,7 +38,7 @@ xalc pk_high ref vtp vtn ib_alc ib_core en en vdd 0 amp_control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 700n 0 10p
+tran 10p 1.2u 0 10p
 wrdata alc_floor.txt v(xin) i(vcore) v(pk) v(ref) i(v.xres.vmot)
 .endc
 .end

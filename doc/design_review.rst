@@ -5,8 +5,10 @@ The plan was read by reviewers who had no part in it, with only the
 requirements and the plan in hand. Each finding below comes with the case
 that showed it. The plan was changed for every finding, and no limit of the
 specification was eased. The last column names what now covers the finding.
-A second reading of the plan added case 10, and a reading of the plans for
-the corners, the drawn core, the model and the logic added cases 11 to 15.
+A second reading of the plan added case 10, a reading of the plans for
+the corners, the drawn core, the model and the logic added cases 11 to 15,
+and a reading of the plan for the amplitude control loop added cases 16 to
+20.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +273,61 @@ the corners, the drawn core, the model and the logic added cases 11 to 15.
        run at commit 9b31195, with the machine otherwise idle, took 31
        minutes 19 seconds. The README's run-time table comes from the run
        at 33fec3e.
+   * - 16
+     - A proportional loop cannot regulate this plant. The amplitude is a
+       lag on the core current (about 120 ns at tt), not its integral, so a
+       loop with a 1 MHz crossover leaves a static error of about 0.43 V at
+       xin, and a gain for 5% error puts the crossover near 45 MHz, far
+       above the mirror-gate pole.
+     - high
+     - amp_control is proportional-integral: its transconductor charges a
+       MIM capacitor through a poly resistor, with the zero at 1.3 MHz, and
+       the capacitor is emptied while en or alc_en is low. A linear loop
+       still let the start-up envelope overshoot by 27% (record
+       doc/records/alc_1_linear_pi.md), so a fast path past a dead band and
+       a rate term on pk act on large errors only.
+     - Rows alc_swing, alc_settle, alc_overshoot and alc_ripple at every
+       corner; rows alc_step_error and alc_step_excursion from a 100 mV
+       supply step out of the settled state at tt.
+   * - 17
+     - A target made as a bias current times a poly resistor spreads by
+       -27% and +31% over the corners, against a 5% budget.
+     - high
+     - V_t comes from bandgap_ref, a current-mode bandgap on the kit's PNP
+       with its start-up, as the difference of two taps on matched
+       res_high_po units. Its temperature slope is half the detector's.
+     - Rows alc_target and alc_target_detector (V_t and the detector's
+       reading at A_reg, each against V_t's design value), and
+       bandgap_start_ramp and bandgap_start_enable.
+   * - 18
+     - The floor current alone sets the swing above the low end of the
+       planned A_reg at ff_hot (467 mV at a quarter of full current), so a
+       lower A_reg leaves the loop on its clamp.
+     - high
+     - model/codesign.tcl chooses the floor, 0.20 of full current, from the
+       return ratio with 10% margin, and A_reg, 20% above the floor's
+       swing at ff_hot. The clamp is 4.0 units of the 5-unit core sink.
+     - Rows alc_floor (the swing at the floor over A_reg, at most 0.9) and
+       alc_floor_gain (the return ratio at the floor in 30 samples, at
+       least 1.5); the alc bench prints the core current at the end.
+   * - 19
+     - The detector's replica sink keeps only 56 mV of saturation margin at
+       the floor at ss_cold.
+     - medium
+     - The follower sinks and their mirror are W 32 um and L 1 um in 8
+       fingers (Vdsat 40 mV at ss_cold). Wider followers were tried and
+       spread the threshold over the corners.
+     - Row detector_headroom: 113.1 mV at ss_cold (`signoff sim
+       signoff/ascfbosc.toml detector_headroom --corner ss_cold`,
+       schematic detector).
+   * - 20
+     - The power target at tt does not fit a core at half the fixed current
+       (2.05 mW against 2.0 mW).
+     - medium
+     - The core settles near 0.27 mA at tt at the regulated point.
+     - Rows alc_power_tt (at most 2.0 mW at tt) and alc_power (at most
+       2.6 mW at every corner); the alc bench prints the core current and
+       the mission-mode power.
 
 Crossings
 ---------

@@ -41,10 +41,13 @@ namespace eval codesign {
     # worst sample at ss_cold 11% high at a floor of 0.20 (1.89 against 1.68
     # from 30 samples of the loopgain deck with the clamp), so floorFit scales
     # them down. The floor keeps a return ratio of 1.5 with 10% margin. The
-    # floor's swing at ff_hot is the alc_floor bench's, and A_reg stands 20%
-    # above it, which is 1.1 times the least that row alc_floor allows.
+    # floor's swing at ff_hot is the alc_floor bench's at the floor of 0.20
+    # (signoff sim signoff/ascfbosc.toml alc_floor --corner ff_hot at commit
+    # 0273fd9). A_reg stands 15% above it, 4% above the least that row
+    # alc_floor allows, because each 10 mV more of A_reg costs about 1% of
+    # the 2.0 mW at tt.
     variable alc [dict create slopeVoltage 0.0336 gateLoopK 51.0 floorRatio 1.5 floorMargin 1.1 \
-        floorFit 0.89 floorSwingHot 0.4207 targetMargin 1.2]
+        floorFit 0.89 floorSwingHot 0.4031 targetMargin 1.15]
 }
 
 # Read the numeric .param lines of a SPICE file
