@@ -3,7 +3,10 @@ Bandgap target V_t against the peak detector's reading at the regulated amplitud
 * design value of V_t, the detector's pk - ref at a_reg at tt
 .param vt_design = 0.270
 .csparam vt_design = {vt_design}
-.param xin_dc = 0.52
+.param xin_dc = 0.522
+* xin's mean falls with temperature at the regulated point: 546 mV at ss_cold
+* and 502 mV at ff_hot in the alc bench, about -0.35 mV/K
+.param xin_dc_slope = -0.35m
 .param t_en = 10n
 .param t_arm = 40n
 .param t_rise = 20n
@@ -35,7 +38,7 @@ xbg_off_alc off_alc_vtp off_alc_vtn off_alc_alc off_alc_en vdd_off_alc 0 bandgap
 
 * detector at the regulated amplitude
 idet1 ib1 0 pwl(0 0 {t_en} 0 {t_en + 100p} 5u)
-bx1 xs1 0 v = {xin_dc} * (1 - exp(-max(time - t_en, 0) / 5n)) + {a_reg} * min(max(time - t_arm, 0) / t_rise, 1) * sin(2 * pi * 1.92e9 * time)
+bx1 xs1 0 v = ({xin_dc} + {xin_dc_slope} * (temper - 27)) * (1 - exp(-max(time - t_en, 0) / 5n)) + {a_reg} * min(max(time - t_arm, 0) / t_rise, 1) * sin(2 * pi * 1.92e9 * time)
 rx1 xs1 xin1 50
 xdet1 xin1 arm ib1 pk1 ref1 vdd 0 en peak_detector
 
