@@ -15,15 +15,15 @@ if {[catch {measure::regulation $envelope 10e-9 $step} before]} {
     exit 0
 }
 set settled [lindex $before 0]
-if {[catch {measure::regulation $envelope $step $end} after]} {
-    puts "no regulated swing after the step: $after"
+set last [lmap {time amplitude} $envelope {expr {$time >= $end - 50e-9 ? $amplitude : [continue]}}]
+if {[llength $last] < 10} {
+    puts "too few cycles in the last 50 ns"
     exit 0
 }
-lassign $after final settle
+set final [measure::mean $last]
 measure::figure swing_before_mv [expr {$settled * 1e3}]
 measure::figure swing_after_mv [expr {$final * 1e3}]
 measure::figure static_error_pct [expr {abs($final - $settled) / $settled * 100}] %.3f
-measure::figure step_settle_ns [expr {$settle * 1e9}] %.1f
 
 # Largest excursion from the settled swing after the step
 set excursion 0.0
