@@ -86,8 +86,6 @@ lo is specified into the mixer-like load above. A heavier load lowers the lo swi
 
 Take vdd and vss from one quiet domain. The IP has no regulator of its own, and its frequency moves with supply by the pushing figure in the electrical table.
 
-Hold test_en low whenever en is low. The squarer follows test_en alone, and with en low and test_en high it sits at its switching point and draws about 0.1 mA (see the power-down figures below).
-
 ## Operation
 
 ### Start-up from en
@@ -104,7 +102,7 @@ You can tie en to vdd, and the IP then starts as the supply ramps up. The supply
 
 ### Power-down
 
-With en low every analog block is off. The powerdown bench holds en low from the start and averages the supply current over the second half of a 500 ns transient, so that a false operating point cannot hide a latched state. With test_en also low the current is a few nanoamperes at tt. At ss_cold it is about 300 times larger, and nearly all of it flows in the stopped prescaler stages (see the table under Datasheet runs).
+With en low every block is off, whatever test_en and alc_en are. The powerdown bench holds en low from the start, with test_en and alc_en high, and averages the supply current over the second half of a 200 ns transient, so that a false operating point cannot hide a latched state. The sign-off holds that current to at most 1 uA at every corner (project row powerdown), and the README's results table gives it. Most of what remains at ff_hot is the leakage of off PMOS devices. The run table below comes from an earlier design, in which the squarer followed test_en alone and the stopped prescaler stages floated, and is not yet redone.
 
 ### Outputs
 

@@ -130,6 +130,10 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **i_alc spike at enable.** The knee pull-down, which holds the integrator just at the output device's threshold while the error is negative, started fully on and pushed 21.8 uA of i_alc at enable. Its current is now limited to the input stage's own.
 
+**Start-up overshoot of 27% with a linear loop.** The oscillator's envelope grows with a time constant near 35 ns, and a proportional-integral loop with a crossover near 1 MHz let it overshoot A_reg by 27% at tt and decay over 700 ns. The input pairs, tilted by ref - vtn, gave at most 0.4 uA for a positive error. The pairs now have 400 kOhm between their sources, a fast path sinks the integrator once the error passes about 25 mV, and a rate term of 0.22 pF on the follower of pk acts while the envelope still rises. The overshoot is 1.8% at tt and 14.8% at ff_hot (record doc/records/alc_2_fast_path.md, and the figures of the README).
+
+**Holding the integrator after enable raised the overshoot.** When the input stage starts, the rate capacitor's charge pulls the integrator down within 0.25 us, which sends the core to its floor at ss_cold and leaves the envelope approaching A_reg late, the ripple row's miss. A delayed release that held the integrator empty removed that charge, but the envelope then grew 100 ns earlier and the overshoot rose to 29% at ff_hot, because the integrator must slew from vdd to the output device's operating point once released (record doc/records/alc_3_startup_hold.md). The hold was removed. A preset of the integrator near its operating point is the change left to try.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
