@@ -428,3 +428,113 @@ crossing needed a row of its own.
 
 The project row loopgain_gm, held at tt alone, read 21.7% to 35.5% at the
 crossings, as it does at the locked corners.
+
+Amplitude control at the crossings and mode changes
+---------------------------------------------------
+
+The alc bench was run once at the five crossings, and the loop's mode
+changes at ss_cold and ff_hot, on the design of commit 8aa1f56
+(`signoff sim crossings/ascfbosc_crossings.toml alc --corner
+ss_cold_lv,ss_cold_hv,ff_hot_lv,ss_cold_rc_low,ff_hot_rc_high --samples 0`,
+and `make mode-changes`, which runs alc_mode, alc_toggle and alc_ramp).
+These runs are outside CI. The pierce_core figures come from its extracted
+layout, and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10 10
+
+   * - Crossing
+     - swing_ratio
+     - settle_us
+     - overshoot_pct
+     - ripple_pct
+     - lo_min_mv
+     - power_mw
+   * - ss_cold_lv
+     - 0.929
+     - 0.970
+     - 0.13
+     - 3.72
+     - 633
+     - 1.40
+   * - ss_cold_hv
+     - 0.892
+     - 0.966
+     - 0.43
+     - 4.68
+     - 590
+     - 1.99
+   * - ff_hot_lv
+     - 1.035
+     - 0.698
+     - 21.3
+     - 1.81
+     - 1035
+     - 1.73
+   * - ss_cold_rc_low
+     - 1.048
+     - 0.850
+     - 0.16
+     - 1.47
+     - 901
+     - 1.61
+   * - ff_hot_rc_high
+     - 0.900
+     - 0.792
+     - 0.30
+     - 1.81
+     - 990
+     - 2.12
+
+Three crossings miss a row of the alc bench. At ss_cold_hv the envelope
+arrives late, lo is 590 mV 20 ns after osc_ok against 600 mV, and the swing
+is 0.892 of A_reg. At ff_hot_lv the overshoot is 21.3%. These are the
+start-up misses of the locked corners, made worse (the ripple row's cause at
+ss_cold, the overshoot's at ff_hot), and they stand in signoff/pending until
+the integrator's start-up is mended. ss_cold_lv is the ss_cold corner
+itself. No crossing row was added, because the locked corners already fail
+the ripple row for the same cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 14
+
+   * - Mode change
+     - Corner
+     - osc_ok rises
+     - falls with en high
+     - lo_min_mv
+     - swing at the end (mV)
+   * - alc_en low from 1.0 us to 1.4 us
+     - ss_cold
+     - 1
+     - 0
+     - 633
+     - 277
+   * - alc_en low from 1.0 us to 1.4 us
+     - ff_hot
+     - 1
+     - 0
+     - 1250
+     - 470
+   * - en low from 1.0 us to 1.2 us
+     - ss_cold
+     - 2
+     - 0
+     - 632
+     - 332
+   * - supply ramp over 1 us, en and alc_en tied to it
+     - ss_cold
+     - 1
+     - 0
+     - 963
+     - 444
+
+osc_ok never fell while en was high, never rose before arm (the second rise
+after the en toggle came 0.78 ns after arm), and lo stayed above 600 mV
+while osc_ok was high. At ss_cold the swing had not returned to A_reg 0.8 us
+after alc_en rose again (277 mV) or 1 us after en returned (332 mV): the
+integrator's start-up charge sends the core to its floor there, as in the
+alc bench, and the envelope then grows back slowly. The en toggle and the
+supply ramp at ff_hot were not run.
