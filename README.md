@@ -70,25 +70,25 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 
 ## Results
 
-The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 33fec3e on 2026-12-23. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The model rows come from the real-number model, whose parameters the model bench takes from block simulations of the same netlists at each corner. The logic and flow rows come from Icarus and the OpenROAD flow, which no transistor corner bears on, so they are printed once, at tt. loopgain_gm is missed and stands in signoff/pending as out of reach after three recorded design attempts (doc/design_notes.md). phase_noise is a stretch row, printed as an estimate, and gates nothing.
+The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit f20e38e on 2026-12-23, with an empty HOME and the machine otherwise idle. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The model rows come from the real-number model, whose parameters the model bench takes from block simulations of the same netlists at each corner. The logic and flow rows come from Icarus and the OpenROAD flow, which no transistor corner bears on, so they are printed once, at tt. The rows from "supply current with en low" on are the project's rows for the power-down repairs and the amplitude control mode (alc_en high), and every row above them is in the fixed mode. Three rows are missed and stand in signoff/pending: loopgain_gm and alc_ripple as out of reach after three recorded design attempts each (doc/records/), and alc_target_detector. phase_noise is a stretch row, printed as an estimate, and gates nothing. After this run, the row alc_floor_gain was given its mismatch samples at ss_cold and ff_hot as well as tt. That change was not part of the CI run. It was checked by `signoff sim signoff/ascfbosc.toml alc_floor_gain --corner ss_cold,tt,ff_hot --samples 30` on the same circuits, whose worst sample read 1.757 at ss_cold against at least 1.5.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1195.4 | mV | tt | 1195.4 | 1195.4 | met on the schematic |
-| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1034.4 | mV | ss_cold | 1034.4 | 1359 | met on the schematic |
-| envelope growth time constant, measured within 400 ns of enable | at most 250 | 36.478 | ns | ss_cold | 31.98 | 36.478 | met on the schematic |
-| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4124 |  | ss_cold | 4.4124 | 5.0248 | met on the schematic |
-| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.1833 |  | ss_cold sample 4 | 4.1833 | 5.1003 | met on the schematic |
-| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.8 | mV | ss_cold | 532.8 | 811.89 | met on the schematic |
-| whole-IP power with every block running | at most 3.5 | 2.6964 | mW | tt | 2.6964 | 2.6964 | met on the schematic |
-| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 56.351 | ppm/V | ss_cold | 30.837 | 56.351 | met on the schematic |
-| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.626 | counts | tt | 0.37 | 0.626 | met on the schematic |
-| enable to core bias current within 10% of its settled value | at most 500 | 223.66 | ns | ss_cold | 188.05 | 223.66 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1197.5 | mV | tt | 1197.5 | 1197.5 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1036.3 | mV | ss_cold | 1036.3 | 1363.1 | met on the schematic |
+| envelope growth time constant, measured within 400 ns of enable | at most 250 | 35.974 | ns | ss_cold | 32.074 | 35.974 | met on the schematic |
+| small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4121 |  | ss_cold | 4.4121 | 5.0242 | met on the schematic |
+| small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.151 |  | ss_cold sample 4 | 4.151 | 5.0994 | met on the schematic |
+| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.51 | mV | ss_cold | 532.51 | 811.51 | met on the schematic |
+| whole-IP power with every block running | at most 3.5 | 2.6997 | mW | tt | 2.6997 | 2.6997 | met on the schematic |
+| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 56.338 | ppm/V | ss_cold | 30.632 | 56.338 | met on the schematic |
+| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.63 | counts | ss_cold | 0.617 | 0.63 | met on the schematic |
+| enable to core bias current within 10% of its settled value | at most 500 | 226.77 | ns | ss_cold | 191.32 | 226.77 | met on the schematic |
 | core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1.0001 | met on the schematic |
 | peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64369 |  | ff_hot | 0.58172 | 0.64369 | met on the schematic |
-| critical gm of the drain-loading equation against simulation | at most 25 | 2.101 | % | ff_hot | 1.221 | 2.101 | met on the schematic |
-| model: enable to 90% of final amplitude | at most 5 | 0.554 | us | ss_cold | 0.372 | 0.554 | met on the schematic |
-| model growth time constant against the transistors | at most 20 | 6.15 | % | tt | 6.15 | 6.15 | met on the schematic |
+| critical gm of the drain-loading equation against simulation | at most 25 | 2.102 | % | ff_hot | 1.221 | 2.102 | met on the schematic |
+| model: enable to 90% of final amplitude | at most 5 | 0.558 | us | ss_cold | 0.373 | 0.558 | met on the schematic |
+| model growth time constant against the transistors | at most 20 | 8.63 | % | tt | 8.63 | 8.63 | met on the schematic |
 | phase noise at 100 kHz, a Leeson estimate built from .noise | at most -115 | -106.32 | dBc/Hz | ss_cold | -115.44 | -106.32 | missed on the schematic (stretch) |
 | model frequency spread under 10% capacitor tolerance | at most 1000 | 276.8 | ppm | ss_cold | 227.1 | 276.8 | met on the schematic (stretch) |
 | self-checking bench around the model, and the reset test, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -96,12 +96,36 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.3191 | ns | tt | 1.3191 | 1.3191 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1034 | ns | tt | 0.1034 | 0.1034 | met |
-| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.197 | % | tt | 28.197 | 28.197 | missed on the schematic |
+| return ratio against gm1 over the co-design's critical gm | at most 5 | 28.195 | % | tt | 28.195 | 28.195 | missed on the schematic |
 | largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.27549 |  | ff_hot | 0.151 | 0.27549 | met on the schematic |
 | rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.77913 | ns | ss_cold | 0.77913 | 0.77913 | met on the schematic |
-| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1046.4 | mV | ss_cold | 1046.4 | 1046.4 | met on the schematic |
-| enable to 90% of the core current | at most 100 | 67.48 | ns | ss_cold | 26.53 | 67.48 | met on the schematic |
+| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.7779 | ns | ss_cold | 0.7779 | 0.7779 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1047 | mV | ss_cold | 1047 | 1047 | met on the schematic |
+| enable to 90% of the core current | at most 100 | 70.48 | ns | ss_cold | 27.61 | 70.48 | met on the schematic |
+| supply current with en low, test_en and alc_en high | at most 1 | 0.86562 | uA | ff_hot | 0.00042559 | 0.86562 | met on the schematic |
+| saturation margin of the detector's follower sinks at the floor current | at least 100 | 113.08 | mV | ss_cold | 113.08 | 113.08 | met on the schematic |
+| V_t against its design value | at most 5 | 3.7663 | % | ff_hot | 0.067778 | 3.7663 | met on the schematic |
+| the detector's pk - ref at the regulated amplitude against V_t's design value | at most 5 | 5.867 | % | ss_cold | 1.4862 | 5.867 | missed on the schematic |
+| V_t to 90% after a 10 us supply ramp | at most 1 | 0 | us | tt | 0 | 0 | met on the schematic |
+| V_t to 90% after en rises | at most 1 | 0.45105 | us | ss_cold | 0.3232 | 0.45105 | met on the schematic |
+| core current falls as pk - ref rises through V_t | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| core current on the clamp over its full current | at least 0.15, at most 0.26 | 0.23205 |  | ss_cold | 0.20853 | 0.23205 | met on the schematic |
+| core current with alc_en low against alc_en high at zero pk - ref | at most 1 | 0.13567 | % | ff_hot | 0.03534 | 0.13567 | met on the schematic |
+| pk - ref at half the range of i_alc, V_t at 262 mV | at least 249, at most 275 | 256.61 | mV | ss_cold | 256.61 | 264.65 | met on the schematic |
+| LO swing with the loop closed, 20 ns after osc_ok and over the run's last 50 ns, the smaller | at least 600 | 633.28 | mV | ss_cold | 633.28 | 1274.8 | met on the schematic |
+| regulated xin swing over A_reg | at least 0.9, at most 1.1 | 0.9285 |  | ss_cold | 0.9285 | 1.0334 | met on the schematic |
+| enable until the xin envelope stays within 5% of its final value | at most 1 | 0.9704 | us | ss_cold | 0.6073 | 0.9704 | met on the schematic |
+| peak of the xin envelope above its regulated value | at most 15 | 14.79 | % | ff_hot | 0.127 | 14.79 | met on the schematic |
+| peak-to-peak of the xin envelope over the last 200 ns | at most 2 | 3.715 | % | ss_cold | 0.758 | 3.715 | missed on the schematic |
+| whole-IP power with the loop closed and every block running, typical corner | at most 2 | 1.8474 | mW | tt | 1.8474 | 1.8474 | met on the schematic |
+| whole-IP power with the loop closed and every block running | at most 2.6 | 2.4724 | mW | ff_hot | 1.397 | 2.4724 | met on the schematic |
+| frequency pushing with the loop closed, magnitude, from 1.62 V to 1.98 V | at most 500 | 71.601 | ppm/V | ss_cold | 71.601 | 71.601 | met on the schematic |
+| xin swing at the floor current over A_reg | at most 0.9 | 0.8628 |  | ff_hot | 0.3968 | 0.8628 | met on the schematic |
+| small-signal return ratio at the floor current in every mismatch sample | at least 1.5 | 2.0793 |  | tt sample 4 | 2.0793 | 2.4684 | met on the schematic |
+| static error of the regulated swing after a 100 mV supply step | at most 2 | 1.933 | % | tt | 1.933 | 1.933 | met on the schematic |
+| largest excursion of the regulated swing after a 100 mV supply step | at most 10 | 2.654 | % | tt | 2.654 | 2.654 | met on the schematic |
+
+With the loop closed, the same run's alc bench regulates xin at 457 mV at tt, 436 mV at ss_cold and 486 mV at ff_hot (A_reg 0.47 V), with the core at 274, 255 and 304 uA at the end of the run, against 753, 503 and 1106 uA in the fixed mode. Mission-mode power (test_en low) is 1.36, 1.03 and 1.82 mW, and osc_ok rises 465, 662 and 422 ns after en, later than in the fixed mode because the loop's start-up slows the envelope's growth. The overshoot at ff_hot, 14.8% against at most 15%, has little margin. With en low and test_en and alc_en high the IP draws 0.0048 uA at tt, 0.0004 uA at ss_cold and 0.87 uA at ff_hot, where off PMOS devices leak.
 
 The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
 
@@ -159,21 +183,31 @@ You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icaru
 
 ## Run time
 
-Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit 33fec3e on a clean clone, on 8 cores with other runs beside them, taken from the times of each run folder's first and last files. The whole-IP benches read the extracted core, whose 40 transistor fingers make each time step about twice as slow as the schematic's. Steady and pushing end at 600 ns, and testmode opens its window at 500 ns, where the envelope of each had moved less than 0.6% in 100 ns at every corner in the earlier runs.
+Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit f20e38e on a clean clone, on 8 cores with nothing else running, taken from the times of each run folder's first and last files. Every core was busy for most of the run, so each time is longer than the same run alone. The whole-IP benches read the extracted core.
 
 | Bench | Rows | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pushing | pushing | 942 s | 1029 s | 1041 s |
-| testmode | test_count | 988 s | 948 s | 1000 s |
-| model | model_startup, model_tau, phase_noise, freq_spread | 680 s | 397 s | 548 s |
-| steady | swing, power | 417 s | 448 s | 516 s |
-| startup | function_tt, function, envelope_tau, ok_once | 413 s | 425 s | 545 s |
-| toggle | toggle_order, toggle_function | | 413 s | |
-| flow | flow_violations, flow_setup, flow_hold | 183 s | | |
-| codesign | codesign_gm, loopgain_gm | 27 s | 34 s | 24 s |
-| logic | logic_bench, logic_unknown | 23 s | | |
-| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 10 s | 11 s | 11 s |
-| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 10 s | 10 s | 5 s |
+| pushing | pushing | 1026 s | 1339 s | 1390 s |
+| alc_pushing | alc_pushing | | 1380 s | |
+| testmode | test_count | 1012 s | 1108 s | 1190 s |
+| alc | alc_function, alc_swing, alc_settle, alc_overshoot, alc_ripple, alc_power_tt, alc_power | 697 s | 584 s | 849 s |
+| alc_step | alc_step_error, alc_step_excursion | 769 s | | |
+| toggle | toggle_order, toggle_function | | 642 s | |
+| startup | function_tt, function, envelope_tau, ok_once | 402 s | 421 s | 530 s |
+| steady | swing, power | 387 s | 459 s | 482 s |
+| alc_floor | alc_floor | 466 s | 441 s | 458 s |
+| model | model_startup, model_tau, phase_noise, freq_spread | 456 s | 267 s | 426 s |
+| powerdown | powerdown | 190 s | 205 s | 200 s |
+| alc_transfer | alc_transfer, alc_transfer_floor, alc_transfer_off, alc_transfer_half | 94 s | 191 s | 52 s |
+| flow | flow_violations, flow_setup, flow_hold | 125 s | | |
+| alc_target | alc_target, alc_target_detector | 36 s | 35 s | 37 s |
+| codesign | codesign_gm, loopgain_gm | 17 s | 18 s | 19 s |
+| logic | logic_bench, logic_unknown | 17 s | | |
+| alc_floor_gain | alc_floor_gain (30 samples) | 8 to 13 s each | | |
+| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 7 s | 8 s | 7 s |
+| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 5 s | 5 s | 5 s |
+| bandgap_start | bandgap_start_ramp, bandgap_start_enable | 2 s | 2 s | 2 s |
+| detector_headroom | detector_headroom | | 1 s | |
 | bias_loop | bias_stability | 1 s | 1 s | 1 s |
 
-The spec check of signoff/ascfbosc.toml took 1688 s and its fault check 472 s, most of it the model bench at tt under core_sink_on_nr, whose growth run follows the slow start for 1.2 us. The whole of signoff/pierce_core.toml took about 20 s, the build about a minute, and the tests ran beside the sign-off. The whole `bash .ci/run` took 36 minutes 14 seconds, with other simulations running beside it. A second clean-clone run, at commit 9b31195 on an otherwise idle machine, gave the same results table in 31 minutes 19 seconds (spec check 1454 s, fault check 413 s), still over the 30-minute aim. A shorter fault run would need a model fault that moves a figure past its limit without a slow start, and none was found among the slips tried, on the model bench or by a slower bias start-up device in a bias-only deck (doc/design_notes.md, Model).
+The spec check of signoff/ascfbosc.toml took 3013 s and its fault check 466 s, and `make sim` ran beside them. The whole `bash .ci/run` took 58 minutes 15 seconds, far over the 30-minute aim. The amplitude control's benches come last in signoff/ascfbosc.toml, so its whole-IP transients (alc, alc_pushing, alc_step, each over 1.2 us) started after the fixed mode's and form the run's tail. Moving them first, and shortening alc_floor, whose 1.2 us block deck takes as long as a whole-IP run, are the changes left to try.
