@@ -27,17 +27,8 @@ proc write_alc {path envelope} {
 
 # Run the script on a folder and return its figures
 proc run_alc {folder} {
-    global root env
-    set env(SIGNOFF_DIR) $folder
-    set env(SIGNOFF_VDD) 1.8
-    set output [exec tclsh [file join $root benches alc.tcl] 2>@1]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    global root
+    return [run_figures [file join $root benches alc.tcl] $folder]
 }
 
 puts "growth to 0.55 V, then a decay to 0.47 V with 100 ns"

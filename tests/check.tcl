@@ -28,3 +28,19 @@ proc check_error {name script pattern} {
     }
     incr failed
 }
+
+# Run a measurement script on a run folder at 1.8 V and return its figures.
+# A script that exits with an error raises it here.
+proc run_figures {script folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 1.8
+    set output [exec tclsh $script 2>@1]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}

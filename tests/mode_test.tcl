@@ -32,17 +32,8 @@ proc write_mode {path enFall enRise armRises okRises okFalls loPp xinAmplitude} 
 
 # Run the script on a folder and return its figures
 proc run_mode {folder} {
-    global root env
-    set env(SIGNOFF_DIR) $folder
-    set env(SIGNOFF_VDD) 1.8
-    set output [exec tclsh [file join $root crossings alc_mode.tcl] 2>@1]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    global root
+    return [run_figures [file join $root crossings alc_mode.tcl] $folder]
 }
 
 puts "osc_ok after arm, en toggle explains its fall"
