@@ -22,13 +22,13 @@ xload lo 0 mixer_load
 cdiv8 div8 0 5f
 
 .options vntol=1e-9 abstol=1e-14
-.save v(en) v(test_en) v(xin) v(lo) v(osc_ok) i(vdd) i(v.xres.vmot) v(xdut.vdd_core)
+.save v(en) v(test_en) v(xin) v(lo) v(osc_ok) v(xdut.arm) i(vdd) i(v.xres.vmot) v(xdut.vdd_core)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 1.3u 0 10p
-wrdata alc.txt v(en) v(test_en) v(xin) v(lo) v(osc_ok) i(vdd) i(v.xres.vmot) v(xdut.vdd_core)
+wrdata alc.txt v(en) v(test_en) v(xin) v(lo) v(osc_ok) v(xdut.arm) i(vdd) i(v.xres.vmot) v(xdut.vdd_core)
 .endc
 .end

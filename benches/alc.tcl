@@ -30,7 +30,7 @@ if {[catch {measure::frequency $times $xin [expr {$stop - 200e-9}] $stop} freque
     puts "no oscillation at the end of the run: $frequency"
     exit 0
 }
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }
@@ -38,7 +38,7 @@ measure::figure f_osc_ghz [expr {$frequency / 1e9}] %.6f
 
 # Regulated swing at xin, zero to peak, over the last 50 ns
 set envelope [measure::envelope $times $xin $enable $stop]
-if {[catch {measure::regulation $envelope $enable $stop} regulated]} {
+if {[catch {measure::settled_regulation $envelope $enable $stop} regulated]} {
     puts "no regulated swing: $regulated"
 } else {
     lassign $regulated final settle overshoot ripple
@@ -47,6 +47,36 @@ if {[catch {measure::regulation $envelope $enable $stop} regulated]} {
     measure::figure settle_us [expr {$settle * 1e6}] %.4f
     measure::figure overshoot_pct [expr {$overshoot * 100}] %.3f
     measure::figure ripple_pct [expr {$ripple * 100}] %.3f
+}
+
+# Core current across the core's supply strap, one mean for each cycle of xin
+set strap [measure::spice_params [file join [file dirname [info script]] .. spice ascfbosc.spice]]
+set drop [lmap supplyValue [measure::column $table v(xdut.vdd_core)] {expr {($vdd - $supplyValue) / [dict get $strap core_strap]}}]
+
+# Start-up hold: the least core current from arm until the xin envelope
+# reaches half of A_reg, over the current at arm. The cycles are those of the
+# motional current, which has no DC part to hide a small swing.
+set armEdges [measure::crossings $times [measure::column $table v(xdut.arm)] [expr {$vdd / 2}] rise]
+set halfTimes [lmap {time amplitude} $envelope {expr {$amplitude >= $target / 2 ? $time : [continue]}}]
+if {[llength $armEdges] == 0} {
+    puts "arm never rises"
+} elseif {[llength $halfTimes] == 0} {
+    puts "the xin envelope never reaches half of A_reg"
+} elseif {[lindex $halfTimes 0] <= [lindex $armEdges 0]} {
+    puts "the xin envelope reaches half of A_reg before arm"
+} else {
+    set arm [lindex $armEdges 0]
+    set half [lindex $halfTimes 0]
+    set means [measure::cycle_means $times [measure::column $table i(v.xres.vmot)] $drop [expr {$arm - 5e-9}] $half]
+    set atArm [measure::envelope_at $means $arm]
+    set held [lmap {time current} $means {expr {$time >= $arm ? $current : [continue]}}]
+    if {[llength $held] == 0 || $atArm <= 0} {
+        puts "no core current between arm and half of A_reg"
+    } else {
+        measure::figure half_areg_ns [expr {($half - $enable) * 1e9}]
+        measure::figure core_arm_ua [expr {$atArm * 1e6}]
+        measure::figure start_hold [expr {[measure::worst min $held] / $atArm}] %.4f
+    }
 }
 
 # Detector: edges after enable, then the carrier 20 ns later and at the end
@@ -76,8 +106,6 @@ set mission [expr {-[measure::time_mean {*}[measure::window $times $supply [expr
 measure::figure power_mw [expr {$running * $vdd * 1e3}]
 measure::figure mission_mw [expr {$mission * $vdd * 1e3}]
 
-# Core current across the core's supply strap, and whether the loop rests on a stop
-set strap [measure::spice_params [file join [file dirname [info script]] .. spice ascfbosc.spice]]
-set drop [lmap supplyValue [measure::column $table v(xdut.vdd_core)] {expr {$vdd - $supplyValue}}]
-set core [expr {[measure::time_mean {*}[measure::window $times $drop [expr {$stop - 100e-9}] $stop]] / [dict get $strap core_strap]}]
+# Core current at the end of the running part
+set core [measure::time_mean {*}[measure::window $times $drop [expr {$stop - 100e-9}] $stop]]
 measure::figure core_ua [expr {$core * 1e6}]

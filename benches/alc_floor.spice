@@ -1,44 +1,44 @@
-Core at its floor current, held by amp_control's clamp, with the detector
+ascfbosc with the core at its floor current, held by amp_control's clamp
 
 .include $ROOT/model/fbar_params.spice
 .include $ROOT/model/fbar.spice
 .include $ROOT/benches/mixer_load.spice
+.include $ROOT/spice/prescaler_div8.spice
+.include $ROOT/spice/ascfbosc.spice
 
 * start the resonator near 10% of its steady amplitude at tt, below the floor's swing at every corner
 .param fbar_kick = 7
 
-vsup vdd 0 {vdd}
-ven ens 0 {vdd}
-ren ens en 50
+* supply, en and alc_en high, test_en low, each through 50 ohm
+vdd vdd 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en 50
+vtest test_source 0 0
+rtest test_source test_en 50
+valc alc_source 0 {vdd}
+ralc alc_source alc_en 50
 
-* bias, core and resonator; the core's supply through an ammeter
-xbias en arm ib_core ib_det ib_cmp vdd 0 ib_buf ib_alc bias_cgm
-vcore vdd vddc 0
-xcore xin xin xout ib_core en vddc 0 pierce_core
+* IP with its resonator and loads
+xdut en test_en xin xout lo div8 osc_ok vdd 0 alc_en ascfbosc
 xres xin xout 0 fbar
+xload lo 0 mixer_load
+cdiv8 div8 0 5f
 
-* loads on xin: buffer with its own loads, detector and comparator
-xbuf xin lo vdd 0 ib_buf lo_buffer
-xsquarer lo vdd sq vdd 0 en lo_squarer
-xmixer lo 0 mixer_load
-xdet xin arm ib_det pk ref vdd 0 en peak_detector
-xcmp pk ref ib_cmp en ok vdd 0 arm comparator
-
-* amp_control on its clamp: its pk input held 0.6 V above ref, far past the target
-xbgr vtp vtn en en vdd 0 bandgap_ref
-vover over_source ref 0.6
-rover over_source pk_high 1k
-cpk pk_high 0 100f
-xalc pk_high ref vtp vtn ib_alc ib_core en en vdd 0 amp_control
+* Hold pk at 0.8 V through 1 kOhm, far above ref plus V_t, so that amp_control
+* rests on its clamp. The detector's follower only charges pk, and its sink
+* draws a few microamperes, so pk stays within a few millivolts of 0.8 V.
+* The IP's own ports are used, so the deck follows any change inside it.
+vover over_source 0 0.8
+rover over_source xdut.pk 1k
 
 .options vntol=1e-9 abstol=1e-14
-.save v(xin) i(vcore) v(pk) v(ref) i(v.xres.vmot)
+.save v(xin) v(xdut.vdd_core) v(xdut.pk) v(xdut.ref) i(v.xres.vmot)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 1.2u 0 10p
-wrdata alc_floor.txt v(xin) i(vcore) v(pk) v(ref) i(v.xres.vmot)
+wrdata alc_floor.txt v(xin) v(xdut.vdd_core) v(xdut.pk) v(xdut.ref) i(v.xres.vmot)
 .endc
 .end

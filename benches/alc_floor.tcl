@@ -17,7 +17,7 @@ if {[catch {measure::steady_amplitude $motional $span} amplitude]} {
 }
 set xin [measure::column $table v(xin)]
 set frequency [measure::frequency $times $xin [expr {$end - $span}] $end]
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }
@@ -28,9 +28,12 @@ set swing [measure::mean [lmap {time half} $envelope {set half}]]
 measure::figure a_floor_mv [expr {$swing * 1e3}]
 measure::figure floor_over_reg [expr {$swing / [dict get $design alc_a_reg]}] %.4f
 
-# Core current and the detector's reading over the same span
-set core [expr {[measure::time_mean {*}[measure::window $times [measure::column $table i(vcore)] [expr {$end - $span}] $end]]}]
+# Core current across its supply strap, and the detector's held reading
+set vdd [measure::supply]
+set strap [measure::spice_params [file join [file dirname [info script]] .. spice ascfbosc.spice]]
+set drop [lmap supplyValue [measure::column $table v(xdut.vdd_core)] {expr {($vdd - $supplyValue) / [dict get $strap core_strap]}}]
+set core [measure::time_mean {*}[measure::window $times $drop [expr {$end - $span}] $end]]
 measure::figure icore_ua [expr {$core * 1e6}]
-set pk [measure::time_mean {*}[measure::window $times [measure::column $table v(pk)] [expr {$end - $span}] $end]]
-set ref [measure::time_mean {*}[measure::window $times [measure::column $table v(ref)] [expr {$end - $span}] $end]]
+set pk [measure::time_mean {*}[measure::window $times [measure::column $table v(xdut.pk)] [expr {$end - $span}] $end]]
+set ref [measure::time_mean {*}[measure::window $times [measure::column $table v(xdut.ref)] [expr {$end - $span}] $end]]
 measure::figure pk_ref_mv [expr {($pk - $ref) * 1e3}]

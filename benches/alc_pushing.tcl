@@ -12,18 +12,23 @@ set span 200e-9
 foreach copy {l h} label {low high} {
     set xin [measure::column $table v(xin_$copy)]
     set envelope [measure::envelope $times $xin 10e-9 $end]
-    if {[catch {measure::regulation $envelope 10e-9 $end} regulated]} {
+    if {[catch {measure::settled_regulation $envelope 10e-9 $end} regulated]} {
         puts "no regulated oscillation at the $label supply: $regulated"
         exit 0
     }
-    measure::figure swing_${label}_mv [expr {[lindex $regulated 0] * 1e3}]
+    set swing($label) [lindex $regulated 0]
+    measure::figure swing_${label}_mv [expr {$swing($label) * 1e3}]
     set frequency($label) [measure::frequency $times $xin [expr {$end - $span}] $end]
-    if {[catch {measure::check_range $frequency($label)} message]} {
+    if {[catch {measure::check_range $frequency($label) [measure::largest_step $times]} message]} {
         puts "at the $label supply, $message"
         exit 0
     }
     measure::figure f_${label}_ghz [expr {$frequency($label) / 1e9}] %.6f
 }
+
+# Regulated swing at the high supply against the low one, as a magnitude
+set design [measure::spice_params [file join [file dirname [info script]] .. model alc_design.spice]]
+measure::figure supply_swing_pct [expr {abs($swing(high) - $swing(low)) / [dict get $design alc_a_reg] * 100}] %.3f
 
 # Pushing over the supply range, as a magnitude
 set supplies [measure::spice_params [file join [file dirname [info script]] alc_pushing.spice]]

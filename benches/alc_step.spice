@@ -1,4 +1,4 @@
-ascfbosc with the loop closed, a supply step from the settled state
+ascfbosc with the loop closed, a supply step against an unstepped twin
 
 .include $ROOT/model/fbar_params.spice
 .include $ROOT/model/fbar.spice
@@ -6,30 +6,45 @@ ascfbosc with the loop closed, a supply step from the settled state
 .include $ROOT/spice/prescaler_div8.spice
 .include $ROOT/spice/ascfbosc.spice
 
-* en at 10 ns; the supply falls by 100 mV in 10 ns at 900 ns
+* The stepped copy's supply falls by 100 mV in 10 ns at step_start. The twin
+* shares the integrator's steps, so the two envelopes differ only by the step.
 .param supply_step = 0.1
-vdd vdd 0 pwl(0 {vdd} 900n {vdd} 910n {vdd - supply_step})
-ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
-ren en_source en 50
-vtest test_source 0 {vdd}
-rtest test_source test_en 50
-valc alc_source 0 {vdd}
-ralc alc_source alc_en 50
+.param step_start = 1.0e-6
 
-* IP with its resonator and loads
-xdut en test_en xin xout lo div8 osc_ok vdd 0 alc_en ascfbosc
-xres xin xout 0 fbar
-xload lo 0 mixer_load
-cdiv8 div8 0 5f
+* stepped copy, en at 10 ns
+vdd_s vdd_s 0 pwl(0 {vdd} {step_start} {vdd} {step_start + 10n} {vdd - supply_step})
+ven_s en_source_s 0 pwl(0 0 10n 0 10.1n {vdd})
+ren_s en_source_s en_s 50
+vtest_s test_source_s 0 {vdd}
+rtest_s test_source_s test_en_s 50
+valc_s alc_source_s 0 {vdd}
+ralc_s alc_source_s alc_en_s 50
+xdut_s en_s test_en_s xin_s xout_s lo_s div8_s osc_ok_s vdd_s 0 alc_en_s ascfbosc
+xres_s xin_s xout_s 0 fbar
+xload_s lo_s 0 mixer_load
+cdiv8_s div8_s 0 5f
+
+* unstepped twin
+vdd_t vdd_t 0 {vdd}
+ven_t en_source_t 0 pwl(0 0 10n 0 10.1n {vdd})
+ren_t en_source_t en_t 50
+vtest_t test_source_t 0 {vdd}
+rtest_t test_source_t test_en_t 50
+valc_t alc_source_t 0 {vdd}
+ralc_t alc_source_t alc_en_t 50
+xdut_t en_t test_en_t xin_t xout_t lo_t div8_t osc_ok_t vdd_t 0 alc_en_t ascfbosc
+xres_t xin_t xout_t 0 fbar
+xload_t lo_t 0 mixer_load
+cdiv8_t div8_t 0 5f
 
 .options vntol=1e-9 abstol=1e-14
-.save v(xin)
+.save v(xin_s) v(xin_t)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 1.5u 0 10p
-wrdata alc_step.txt v(xin)
+wrdata alc_step.txt v(xin_s) v(xin_t)
 .endc
 .end

@@ -284,6 +284,138 @@ proc measure::regulation {envelope from to} {
     return [list $final $settle $overshoot $ripple]
 }
 
+# Mean of the envelope's points between from and to
+proc measure::envelope_mean {envelope from to} {
+    set amplitudes {}
+    foreach {time amplitude} $envelope {
+        if {$time >= $from && $time <= $to} {
+            lappend amplitudes $amplitude
+        }
+    }
+    if {[llength $amplitudes] < 10} {
+        error "only [llength $amplitudes] envelope points between $from and $to"
+    }
+    return [mean $amplitudes]
+}
+
+# Relative change of the envelope's mean from the window that ends span
+# before to, to the window that ends at to
+proc measure::drift {envelope to window span} {
+    set earlier [envelope_mean $envelope [expr {$to - $span - $window}] [expr {$to - $span}]]
+    set later [envelope_mean $envelope [expr {$to - $window}] $to]
+    return [expr {abs($later - $earlier) / $later}]
+}
+
+# Refuse an envelope whose mean still moves by limit or more
+proc measure::check_settled {envelope to window span limit} {
+    set change [drift $envelope $to $window $span]
+    if {$change >= $limit} {
+        error [format "the envelope's mean still moves %.3f%% in %g ns, against %.3f%%" \
+            [expr {$change * 100}] [expr {$span * 1e9}] [expr {$limit * 100}]]
+    }
+    return $change
+}
+
+# Regulated envelope that has stopped drifting by to: the figures of
+# regulation, refused while the mean of the last 100 ns still differs from
+# that of the 100 ns before by 0.25% or more. Such a drift adds at most 0.5%,
+# a quarter of the 2% ripple limit, to the 200 ns that the ripple figure reads.
+proc measure::settled_regulation {envelope from to} {
+    check_settled $envelope $to 100e-9 100e-9 0.0025
+    return [regulation $envelope $from $to]
+}
+
+# Return of a regulated envelope to its target after a mode change that ends
+# at rise: the time from rise until it stays within 5% of the target, and the
+# lowest amplitude after rise over the target. The loop must have been
+# regulating before fall: settled by the drift rule, within 10% of the target.
+proc measure::recovery {envelope fall rise to target} {
+    if {[catch {check_settled $envelope $fall 100e-9 100e-9 0.0025} message]} {
+        error "the loop was not regulating before the change: $message"
+    }
+    set before [envelope_mean $envelope [expr {$fall - 50e-9}] $fall]
+    if {abs($before - $target) > 0.1 * $target} {
+        error [format "the swing before the change is %.3f of the target" [expr {$before / $target}]]
+    }
+    set settle 0.0
+    set lowest Inf
+    set count 0
+    foreach {time amplitude} $envelope {
+        if {$time < $rise || $time > $to} {
+            continue
+        }
+        incr count
+        set lowest [expr {min($lowest, $amplitude)}]
+        if {abs($amplitude - $target) > 0.05 * $target} {
+            set settle [expr {$time - $rise}]
+        }
+    }
+    if {$count < 10} {
+        error "only $count envelope points after the change"
+    }
+    if {$rise + $settle >= $to - 50e-9} {
+        error "the envelope is not within 5% of the target by [expr {$to - 50e-9}]"
+    }
+    return [list $settle [expr {$lowest / $target}] [expr {$before / $target}]]
+}
+
+# Difference of two envelopes between from and to, the second interpolated
+# at each point of the first
+proc measure::envelope_difference {first second from to} {
+    set result {}
+    set index 0
+    set count [llength $second]
+    foreach {time amplitude} $first {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        while {$index + 2 < $count && [lindex $second [expr {$index + 2}]] <= $time} {
+            incr index 2
+        }
+        set previousTime [lindex $second $index]
+        if {$previousTime > $time || $index + 2 >= $count} {
+            continue
+        }
+        set previousValue [lindex $second [expr {$index + 1}]]
+        set nextTime [lindex $second [expr {$index + 2}]]
+        set nextValue [lindex $second [expr {$index + 3}]]
+        set fraction [expr {($time - $previousTime) / ($nextTime - $previousTime)}]
+        lappend result $time [expr {$amplitude - $previousValue - $fraction * ($nextValue - $previousValue)}]
+    }
+    if {[llength $result] < 20} {
+        error "the envelopes overlap in only [expr {[llength $result] / 2}] cycles between $from and $to"
+    }
+    return $result
+}
+
+# Time means of a signal over each cycle of a reference signal, timed at the
+# cycle's middle
+proc measure::cycle_means {times reference values from to} {
+    lassign [cycles $times $reference $from $to] - - edges
+    lassign [window $times $values $from $to] windowTimes windowValues
+    set result {}
+    set index 0
+    set count [llength $windowTimes]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        while {$index < $count && [lindex $windowTimes $index] < $start} {
+            incr index
+        }
+        set area 0.0
+        set first ""
+        while {$index + 1 < $count && [lindex $windowTimes [expr {$index + 1}]] <= $stop} {
+            set t0 [lindex $windowTimes $index]
+            set t1 [lindex $windowTimes [expr {$index + 1}]]
+            if {$first eq ""} {set first $t0}
+            set area [expr {$area + ([lindex $windowValues $index] + [lindex $windowValues [expr {$index + 1}]]) / 2.0 * ($t1 - $t0)}]
+            incr index
+        }
+        if {$first ne "" && [lindex $windowTimes $index] > $first} {
+            lappend result [expr {($start + $stop) / 2.0}] [expr {$area / ([lindex $windowTimes $index] - $first)}]
+        }
+    }
+    return $result
+}
+
 # Peak-to-peak of the carrier over 1 ns, 20 ns after the detector asserts
 proc measure::carrier_pp {times values detect} {
     set from [expr {$detect + 20e-9}]
@@ -343,14 +475,25 @@ proc measure::fbar_range {path} {
 }
 
 # Refuse a frequency outside the resonator's pulling range. The lower bound
-# allows for the trapezoidal warp, about -1200 ppm at a 10 ps step.
-proc measure::check_range {frequency} {
+# allows for the trapezoidal warp of -(w h)^2/12 at the largest step h, about
+# -1200 ppm at 10 ps, and 800 ppm more.
+proc measure::check_range {frequency {step 10e-12}} {
     variable params
     lassign [fbar_range $params] fs fp
-    if {$frequency < $fs * 0.998 || $frequency > $fp} {
+    set warp [expr {(2 * 3.141592653589793 * $fs * $step) ** 2 / 12}]
+    if {$frequency < $fs * (1 - $warp - 0.0008) || $frequency > $fp} {
         error [format "frequency %.4f GHz lies outside the resonator's range %.4f to %.4f GHz" \
             [expr {$frequency / 1e9}] [expr {$fs / 1e9}] [expr {$fp / 1e9}]]
     }
+}
+
+# Largest time step of a run
+proc measure::largest_step {times} {
+    set largest 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
+        set largest [expr {max($largest, $t1 - $t0)}]
+    }
+    return $largest
 }
 
 # Waveform table that a deck wrote into its run folder

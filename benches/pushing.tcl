@@ -16,7 +16,7 @@ foreach copy {l h} label {low high} {
         exit 0
     }
     set frequency($label) [measure::frequency $times [measure::column $table v(xin_$copy)] [expr {$end - 2 * $span}] $end]
-    if {[catch {measure::check_range $frequency($label)} message]} {
+    if {[catch {measure::check_range $frequency($label) [measure::largest_step $times]} message]} {
         puts "at the $label supply, $message"
         exit 0
     }

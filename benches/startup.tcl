@@ -22,7 +22,7 @@ if {[catch {measure::frequency $times $xin [expr {$end - 300e-9}] $end} frequenc
     puts "no oscillation at the end of the run: $frequency"
     exit 0
 }
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }

@@ -17,7 +17,7 @@ if {[catch {measure::steady_amplitude $motional $span} amplitude]} {
 }
 set xin [measure::column $table v(xin)]
 set frequency [measure::frequency $times $xin [expr {$end - $span}] $end]
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }

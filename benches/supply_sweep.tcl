@@ -18,7 +18,7 @@ foreach copy {1 2 3 4 5} {
         exit 0
     }
     set frequency [measure::frequency $times [measure::column $table v(xin_$copy)] [expr {$end - 2 * $span}] $end]
-    if {[catch {measure::check_range $frequency} message]} {
+    if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
         puts "at $vdd V, $message"
         exit 0
     }

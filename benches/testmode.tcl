@@ -29,7 +29,7 @@ if {[catch {measure::steady_amplitude $motional $span} amplitude]} {
 # Frequency over the window, and the count it predicts
 set xin [measure::column $table v(xin)]
 set frequency [measure::frequency $times $xin $start [expr {$start + $windowLength + 20e-9}]]
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }

@@ -47,7 +47,7 @@ if {$change >= 0.01} {
 measure::figure motional_ma [expr {[lindex $motional end] * 1e3}]
 set xin [measure::column $table v(xin)]
 set frequency [measure::frequency $times $xin [expr {$off - $span}] $off]
-if {[catch {measure::check_range $frequency} message]} {
+if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
     exit 0
 }

@@ -21,13 +21,13 @@ xload lo 0 mixer_load
 cdiv8 div8 0 5f
 
 .options vntol=1e-9 abstol=1e-14
-.save v(en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
+.save v(en) v(alc_en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 2.2u 0 10p
-wrdata mode.txt v(en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
+wrdata mode.txt v(en) v(alc_en) v(xdut.arm) v(xin) v(lo) v(osc_ok)
 .endc
 .end

@@ -14,6 +14,27 @@ set armRises [measure::crossings $times [measure::column $table v(xdut.arm)] $ha
 set okRises [measure::crossings $times $ok $half rise]
 set okFalls [measure::crossings $times $ok $half fall]
 set enFalls [measure::crossings $times $en $half fall]
+
+# Return to A_reg after alc_en's last return high, where the run has alc_en
+if {![catch {measure::column $table v(alc_en)} alcEnable]} {
+    set design [measure::spice_params [file join [file dirname [info script]] .. model alc_design.spice]]
+    set alcFalls [measure::crossings $times $alcEnable $half fall]
+    set alcRises [measure::crossings $times $alcEnable $half rise]
+    if {[llength $alcFalls] == 0 || [llength $alcRises] == 0 || [lindex $alcRises end] < [lindex $alcFalls end]} {
+        puts "alc_en does not fall and rise again"
+    } else {
+        set envelope [measure::envelope $times [measure::column $table v(xin)] 0 $end]
+        if {[catch {measure::recovery $envelope [lindex $alcFalls end] [lindex $alcRises end] $end [dict get $design alc_a_reg]} recovered]} {
+            puts "no return to A_reg: $recovered"
+        } else {
+            lassign $recovered settle lowest before
+            measure::figure swing_before_ratio $before %.4f
+            measure::figure reenable_settle_us [expr {$settle * 1e6}] %.4f
+            measure::figure reenable_min_ratio $lowest %.4f
+        }
+    }
+}
+
 measure::figure ok_rises [llength $okRises] %d
 if {[llength $okRises] == 0} {
     puts "osc_ok never rises"

@@ -7,8 +7,8 @@ that showed it. The plan was changed for every finding, and no limit of the
 specification was eased. The last column names what now covers the finding.
 A second reading of the plan added case 10, a reading of the plans for
 the corners, the drawn core, the model and the logic added cases 11 to 15,
-and a reading of the plan for the amplitude control loop added cases 16 to
-20.
+a reading of the plan for the amplitude control loop added cases 16 to
+20, and a reading of the loop as built added case 26 among others.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +328,30 @@ and a reading of the plan for the amplitude control loop added cases 16 to
      - Rows alc_power_tt (at most 2.0 mW at tt) and alc_power (at most
        2.6 mW at every corner); the alc bench prints the core current and
        the mission-mode power.
+   * - 26
+     - Benches read settling as regulation. alc_step stepped the supply at
+       900 ns while the envelope still fell from its 466 mV peak, and in
+       the alc runs the swing still rose from 478 mV to 487 mV between
+       0.7 us and 1.2 us at ff_hot, so ripple_pct was drift.
+     - medium
+     - A regulation figure is printed only once the envelope's mean over
+       the last 100 ns is within 0.25% of the mean over the 100 ns before.
+       alc_step runs two copies of the IP on one time axis, steps one of
+       them once the envelope has moved under 0.1% in 200 ns, and reads
+       the difference of the two envelopes.
+     - Rows alc_swing, alc_settle, alc_overshoot and alc_ripple (alc),
+       alc_pushing and alc_supply_swing (alc_pushing), alc_step_error and
+       alc_step_excursion (alc_step), alc_reenable_settle and
+       alc_reenable_min (alc_reenable). Tests: tests/alc_test.tcl (an
+       envelope rising 1% in every 100 ns prints no regulation figure,
+       one falling 0.1% does), tests/alc_step_test.tcl (an envelope still
+       falling 0.2% in 200 ns before the step, and a drifting copy of
+       alc_pushing, print nothing), tests/mode_test.tcl (no re-enable
+       figure while the envelope drifts before alc_en falls) and
+       tests/measure_test.tcl, with the envelopes in
+       tests/cases/alc_envelopes.tcl. The bias of alc_transfer at the
+       chip's pk and ref levels belongs to that bench's redesign and is
+       not covered here.
 
 Crossings
 ---------

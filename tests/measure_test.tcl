@@ -167,6 +167,54 @@ set stepped [envelope_rows {expr {$t < 1.17e-6 ? 0.5 : 0.6}}]
 check_error "a step in the last 50 ns is not settled" {measure::regulation $stepped 0 1.2e-6} "*not settled*"
 check_error "envelope outside the window" {measure::regulation $falling 10e-9 5e-9} "*envelope points*"
 
+puts "drift of a regulated envelope"
+set creeping [envelope_rows {expr {0.5 * (1 + 0.01 * $t / 100e-9)}}]
+check "0.9% between the last two 100 ns windows" {abs([measure::drift $creeping 1.2e-6 100e-9 100e-9] - 0.00897) < 0.0002}
+check "settled envelope does not drift" {[measure::drift $falling 1.2e-6 100e-9 100e-9] < 1e-5}
+check_error "drift of 1% refused against 0.25%" {measure::check_settled $creeping 1.2e-6 100e-9 100e-9 0.0025} "*still moves*"
+check "settled regulation of a flat envelope" {abs([lindex [measure::settled_regulation $falling 10e-9 1.2e-6] 0] - 0.5) < 1e-4}
+check_error "regulation refused on a drifting envelope" {measure::settled_regulation $drifting 10e-9 1.2e-6} "*still moves*"
+set sinking [envelope_rows {expr {0.5 * (1 - 0.01 * $t / 100e-9)}}]
+check_error "a falling drift is refused too" {measure::check_settled $sinking 1.2e-6 100e-9 100e-9 0.0025} "*still moves*"
+check_error "a window without points" {measure::drift $falling 10e-9 100e-9 100e-9} "*envelope points*"
+
+puts "difference of two envelopes"
+set higher [envelope_rows {expr {0.51 + 0.001 * sin($t / 50e-9)}}]
+set lower [envelope_rows {expr {0.50 + 0.001 * sin($t / 50e-9)}}]
+set difference [measure::envelope_difference $higher $lower 0 1.1e-6]
+check "10 mV above" {abs([measure::mean [lmap {time value} $difference {set value}]] - 0.01) < 1e-5}
+set difference [measure::envelope_difference $lower $higher 0 1.1e-6]
+check "10 mV below in the other order" {abs([measure::mean [lmap {time value} $difference {set value}]] + 0.01) < 1e-5}
+check_error "no overlap" {measure::envelope_difference $higher $lower 2e-6 3e-6} "*overlap*"
+
+puts "means over cycles"
+set times {}
+set reference {}
+set current {}
+for {set index 0} {$index < 20000} {incr index} {
+    set t [expr {$index * 10e-12}]
+    lappend times $t
+    lappend reference [expr {sin(2 * 3.141592653589793 * 1.92e9 * $t)}]
+    lappend current [expr {(100e-6 + 100e-6 * ($t > 100e-9)) * (1 + 0.9 * cos(2 * 3.141592653589793 * 1.92e9 * $t))}]
+}
+set means [measure::cycle_means $times $reference $current 0 200e-9]
+check "100 uA before 100 ns, the carrier averaged out" {abs([measure::envelope_at $means 50e-9] - 100e-6) < 0.5e-6}
+check "200 uA after" {abs([measure::envelope_at $means 150e-9] - 200e-6) < 1e-6}
+check "largest step 10 ps" {abs([measure::largest_step $times] - 10e-12) < 1e-15}
+
+puts "recovery after a mode change"
+set recovering [envelope_rows {expr {$t < 800e-9 ? 0.5 : ($t < 1e-6 ? 0.55 : 0.5 - 0.1 * exp(-($t - 1e-6) / 20e-9))}}]
+lassign [measure::recovery $recovering 800e-9 1e-6 1.2e-6 0.5] settle lowest before
+check "back within 5% 27.5 ns after the rise" {abs($settle - 27.5e-9) < 0.6e-9}
+check "lowest 0.8 of the target" {abs($lowest - 0.8) < 0.01}
+check "at the target before" {abs($before - 1.0) < 1e-4}
+check_error "not regulating before the change" {measure::recovery $creeping 800e-9 1e-6 1.2e-6 0.5} "*not regulating*"
+check_error "far from the target before the change" {measure::recovery $recovering 800e-9 1e-6 1.2e-6 0.4} "*before the change*"
+
+puts "resonator range at a 20 ps step"
+check "4000 ppm low accepted at 20 ps" {![catch {measure::check_range [expr {$fs * 0.996}] 20e-12}]}
+check_error "4000 ppm low refused at 10 ps" {measure::check_range [expr {$fs * 0.996}] 10e-12} "*outside the resonator's range*"
+
 puts "missing and garbled files"
 check_error "missing file" {measure::read_table [file join $folder absent.txt]} "*no waveform file*"
 set channel [open $path w]

@@ -1,18 +1,25 @@
 # Mode-change measurement tests
 
 source [file join [file dirname [info script]] check.tcl]
+source [file join [file dirname [info script]] cases alc_envelopes.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mode_test_[pid]]
 file mkdir $folder
 
 # Write a mode run: edges of en, arm and osc_ok in ns, and a 1.92 GHz carrier
-# on lo and xin with the given peak-to-peak and amplitude
-proc write_mode {path enFall enRise armRises okRises okFalls loPp xinAmplitude} {
+# on lo and xin with the given peak-to-peak and amplitude; alc_en low from
+# alcFall to alcRise in ns, and the xin envelope a script of t if given
+proc write_mode {path enFall enRise armRises okRises okFalls loPp xinAmplitude {alcFall 3000} {alcRise 3000} {envelope ""}} {
+    if {$envelope eq ""} {
+        set envelope [list expr $xinAmplitude]
+    }
     set channel [open $path w]
-    puts $channel " time  v(en)  v(xdut.arm)  v(xin)  v(lo)  v(osc_ok)"
+    puts $channel " time  v(en)  v(alc_en)  v(xdut.arm)  v(xin)  v(lo)  v(osc_ok)"
     for {set index 0} {$index <= 160000} {incr index} {
         set t [expr {$index * 10e-12}]
         set ns [expr {$t * 1e9}]
+        set alcEnable [expr {($ns >= $alcFall && $ns < $alcRise) ? 0.0 : 1.8}]
+        set xinAmplitude [apply [list {t} $envelope] $t]
         set en [expr {($ns >= $enFall && $ns < $enRise) ? 0.0 : 1.8}]
         set arm 0.0
         foreach edge $armRises {
@@ -24,7 +31,7 @@ proc write_mode {path enFall enRise armRises okRises okFalls loPp xinAmplitude} 
             if {$ns >= $edge} {set ok [expr {$edge in $okRises ? 1.8 : 0.0}]}
         }
         set phase [expr {sin(2 * 3.141592653589793 * 1.92e9 * $t)}]
-        puts $channel [format " %.8e  %.4f  %.4f  %.6f  %.6f  %.4f" $t $en $arm \
+        puts $channel [format " %.8e  %.4f  %.4f  %.4f  %.6f  %.6f  %.4f" $t $en $alcEnable $arm \
             [expr {0.5 + $xinAmplitude * $phase}] [expr {0.9 + $loPp / 2 * $phase}] $ok]
     }
     close $channel
@@ -51,6 +58,24 @@ set figures [run_mode $folder]
 check "osc_ok 150 ns before arm reads negative" {[dict get $figures ok_after_arm_ns] < -149}
 check "fall with en high counted" {[dict get $figures ok_falls_en_high] == 1}
 check "carrier 0.5 V peak to peak" {abs([dict get $figures lo_min_mv] - 500) < 5}
+
+puts "alc_en low from 800 ns to 1000 ns, a dip to 0.85 of A_reg and a return"
+write_mode [file join $folder mode.txt] 2000 2000 {150} {300} {} 1.0 0.47 800 1000 [envelopes::shape reenable]
+set figures [run_mode $folder]
+check "regulating at A_reg before alc_en falls" {abs([dict get $figures swing_before_ratio] - 1.0) < 0.005}
+check "back within 5% of A_reg 0.155 us after alc_en rises" {abs([dict get $figures reenable_settle_us] - 0.1546) < 0.002}
+check "lowest swing 0.851 of A_reg" {abs([dict get $figures reenable_min_ratio] - 0.851) < 0.005}
+
+puts "the envelope still rises 1% in every 100 ns when alc_en falls"
+write_mode [file join $folder mode.txt] 2000 2000 {150} {300} {} 1.0 0.47 800 1000 [envelopes::shape reenable_unsettled]
+set figures [run_mode $folder]
+check "no settling figure" {![dict exists $figures reenable_settle_us]}
+check "no lowest swing" {![dict exists $figures reenable_min_ratio]}
+
+puts "alc_en never returns high"
+write_mode [file join $folder mode.txt] 2000 2000 {150} {300} {} 1.0 0.47 800 3000 [envelopes::shape reenable]
+set figures [run_mode $folder]
+check "no settling figure without a rise" {![dict exists $figures reenable_settle_us]}
 
 puts "missing run"
 file delete [file join $folder mode.txt]

@@ -17,6 +17,7 @@ set tests {
     {output levels} {tclsh tests/levels_test.tcl}
     {mode-change measurement} {tclsh tests/mode_test.tcl}
     {amplitude control measurement} {tclsh tests/alc_test.tcl}
+    {supply step and pushing with the loop closed} {tclsh tests/alc_step_test.tcl}
     {datasheet scripts} {tclsh tests/datasheet_scripts_test.tcl}
     {datasheet tables} {tclsh tests/datasheet_table_test.tcl}
     {model bench measurements and model} {tclsh tests/model_test.tcl}

@@ -134,6 +134,20 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Holding the integrator after enable raised the overshoot.** When the input stage starts, the rate capacitor's charge pulls the integrator down within 0.25 us, which sends the core to its floor at ss_cold and leaves the envelope approaching A_reg late, the ripple row's miss. A delayed release that held the integrator empty removed that charge, but the envelope then grew 100 ns earlier and the overshoot rose to 29% at ff_hot, because the integrator must slew from vdd to the output device's operating point once released (record doc/records/alc_3_startup_hold.md). The hold was removed. A preset of the integrator near its operating point is the change left to try.
 
+## Benches and run time
+
+**Fixed-mode runs slowed by the loop's idle cells.** The steady bench at tt took 215 s of CPU at e63fa0d against 133 s at 78d76e2. The deck that `signoff sim signoff/ascfbosc.toml steady --corner tt` writes was cut to 200 ns, given `rusage all`, and run with `/usr/bin/time -v ngspice -b run.sp` beside the same deck built from the cells and top level of 78d76e2 (extracted core in both). It took 113.7 s of user time against 66.7 s, with the same steps: 23048 against 23081 accepted time points, 4560 against 4624 rejected, and 111956 against 112347 Newton iterations. Only the work of each iteration grew, the matrix load from 50.5 s to 85.0 s and the circuit from 1022 to 1554 equations. With alc_en low, amp_control (42 MOSFETs) and bandgap_ref (24 MOSFETs, 9 PNPs and 35 res_high_po units, each a subcircuit of two resistors and two capacitors) are off, yet every device is evaluated at every iteration. The squarer and the TSPC stages gained 10 devices for the power-down repairs. No node of either cell shortens the step, and the strap, the wire loads, bias_cgm and the detector leave the step count unchanged, so no bench change can win the time back. Fewer devices in bandgap_ref and amp_control (the bandgap's resistor string in fewer, longer units above all) would, as would fewer time points in each bench.
+
+**A 20 ps step saves little and moves the figures.** The alc deck at tt took 770 s of CPU at a 10 ps maximum step (132809 points) and 752 s at 20 ps, where 97273 points were accepted and 35780 rejected, because the truncation error at reltol 1e-4, not the maximum step, sets most steps. At 20 ps lo_ok_mv read 988 against 908, detect_ns 488 against 465, and the drift 0.28% against 0.34%. Every whole-IP deck keeps its 10 ps step.
+
+**Regulation read on a drifting envelope.** In the alc run at tt the xin envelope's mean fell to 454.7 mV at 1.0 us and then rose again, to 457.4 mV at 1.2 us, when test_en falls, and 458.9 mV at 1.3 us. Its regulation figures were read on a moving envelope (design review, case 26). measure::settled_regulation now refuses the regulation figures while the envelope's mean over the last 100 ns differs from that over the 100 ns before by 0.25% or more, which the alc and alc_pushing scripts use. This run moved 0.34%, so at tt the alc bench prints no swing, settling, overshoot or ripple on these cells.
+
+**Supply step read during start-up.** alc_step stepped the supply at 900 ns while the envelope still fell from its start-up peak. The step now goes to one of two copies of the IP on one time axis, and the script reads the difference of their envelopes. It prints nothing unless the envelope's mean over the first and the last 50 ns of the 200 ns before the step agree within 0.1%, and neither copy drifts at the end by the rule above. Under the load of other runs the two copies took more than the 30 minutes that signoff allows a deck (1802 s of CPU with the step at 1.2 us), so the step now comes at 1.0 us, the run ends at 1.5 us, and the bench may take 60 minutes.
+
+**Re-enable deck not regulating when alc_en fell.** The first alc_reenable run at ss_cold started the resonator with a kick of 50, which gave about 640 mV at xin, well above A_reg. With the loop's integrator starting empty, the envelope still fell 2.2% in 100 ns at 0.8 us, when alc_en fell, so the deck printed nothing. The kick is now 37. In the same run alc_en's return at 1.0 us left the core at full current until about 1.3 us, then the swing fell to 288 mV (0.61 of A_reg) at 1.7 us and was 401 mV at 2.1 us, the slow recovery of case 21.
+
+**Floor deck bound to the cells' ports.** alc_floor instantiated bandgap_ref and amp_control with their own port lists, which the loop's redesign changes (amp_control gains osc_ok, bandgap_ref loses alc_en). It now runs the IP itself, with alc_en high and test_en low, and holds pk at 0.8 V through 1 kOhm, so that amp_control rests on its clamp whatever its ports are. The detector's follower only charges pk and its sink draws a few microamperes, so pk stays near 0.8 V. At tt it reads 272.2 mV at xin (0.579 of A_reg) with the core at 162 uA (`signoff sim signoff/ascfbosc.toml alc_floor --corner tt`, 656 s of CPU on a busy machine). The envelope approaches the floor's swing with a time constant near 200 ns (266.2 mV at 0.8 us, 272.4 mV at 1.2 us), so the run keeps its 1.2 us, because a shorter one reads the floor low. alc_floor_gain still instantiates both cells, since its break at g needs the core on its own, and must take their new port lists when they land.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
