@@ -25,10 +25,10 @@ dict set envelopes::shapes flat_low {expr {$t < 300e-9 ? 0.46 * $t / 300e-9 : 0.
 
 # settled, then a dip of 3.37% at 1.05 us and a static rise of 1% with 50 ns
 # after a supply step at 1.0 us
-dict set envelopes::shapes step_dip {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47 + ($t > 1.0e-6 ? 0.0047 * (1 - exp(-($t - 1.0e-6) / 50e-9)) - 0.0188 * exp(-(($t - 1.05e-6) / 20e-9) ** 2) : 0)}}
+dict set envelopes::shapes step_dip {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47 + ($t > 1.0e-6 ? 0.0047 * (1 - exp(-($t - 1.0e-6) / 50e-9)) - 0.0188 * exp(-((($t - 1.05e-6) / 20e-9) ** 2)) : 0)}}
 
 # settled, then a peak of 3.05% above at 1.05 us and a static fall of 1.5%
-dict set envelopes::shapes step_peak {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47 + ($t > 1.0e-6 ? -0.00705 * (1 - exp(-($t - 1.0e-6) / 50e-9)) + 0.0188 * exp(-(($t - 1.05e-6) / 20e-9) ** 2) : 0)}}
+dict set envelopes::shapes step_peak {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47 + ($t > 1.0e-6 ? -0.00705 * (1 - exp(-($t - 1.0e-6) / 50e-9)) + 0.0188 * exp(-((($t - 1.05e-6) / 20e-9) ** 2)) : 0)}}
 
 # still falling by 0.2% of 0.47 V in every 200 ns when the step comes
 dict set envelopes::shapes step_unsettled {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47 - 0.00094 * ($t - 300e-9) / 200e-9}}

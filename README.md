@@ -127,6 +127,8 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 
 With the loop closed, the same run's alc bench regulates xin at 457 mV at tt, 436 mV at ss_cold and 486 mV at ff_hot (A_reg 0.47 V), with the core at 274, 255 and 304 uA at the end of the run, against 753, 503 and 1106 uA in the fixed mode. Mission-mode power (test_en low) is 1.36, 1.03 and 1.82 mW, and osc_ok rises 465, 662 and 422 ns after en, later than in the fixed mode because the loop's start-up slows the envelope's growth. The overshoot at ff_hot, 14.8% against at most 15%, has little margin. With en low and test_en and alc_en high the IP draws 0.0048 uA at tt, 0.0004 uA at ss_cold and 0.87 uA at ff_hot, where off PMOS devices leak.
 
+The rows alc_start_hold, alc_detect, alc_supply_swing, alc_reenable_settle and alc_reenable_min, the alc_reenable bench, and the rule that a regulation figure needs a settled envelope came after this run and are not in the table. alc_start_hold is the least core current from arm until the xin envelope reaches half of A_reg, over the current at arm. alc_reenable holds alc_en low for 200 ns during regulation at ss_cold and reads the return to A_reg. alc_step now steps one of two copies of the IP and reads it against the other, and only from a settled envelope. On the cells of this run, the alc bench at tt reads a start-up hold of 0.169 and osc_ok 465 ns after en, and prints no regulation figure, because the envelope's mean still moves 0.34% in 100 ns at 1.2 us. These rows stand in signoff/pending, and doc/design_notes.md (Benches and run time) gives the runs.
+
 The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
 
 The table below sets the schematic core beside the extracted one. The extracted figures come from the clean-clone CI run at commit 416ad1a, whose core and benches are those of the run above except that steady now ends at 600 ns. The schematic figures come from `signoff sim signoff/ascfbosc.toml loopgain steady startup --corner tt,ss_cold,ff_hot --schematic --samples 0` at commit 95d69c1, whose benches were those of the 416ad1a run. f_osc is the steady bench's, with the trapezoidal warp of about -1200 ppm at the 10 ps step, and swing is the smaller node's, zero to peak.

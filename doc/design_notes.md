@@ -142,11 +142,13 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Regulation read on a drifting envelope.** In the alc run at tt the xin envelope's mean fell to 454.7 mV at 1.0 us and then rose again, to 457.4 mV at 1.2 us, when test_en falls, and 458.9 mV at 1.3 us. Its regulation figures were read on a moving envelope (design review, case 26). measure::settled_regulation now refuses the regulation figures while the envelope's mean over the last 100 ns differs from that over the 100 ns before by 0.25% or more, which the alc and alc_pushing scripts use. This run moved 0.34%, so at tt the alc bench prints no swing, settling, overshoot or ripple on these cells.
 
-**Supply step read during start-up.** alc_step stepped the supply at 900 ns while the envelope still fell from its start-up peak. The step now goes to one of two copies of the IP on one time axis, and the script reads the difference of their envelopes. It prints nothing unless the envelope's mean over the first and the last 50 ns of the 200 ns before the step agree within 0.1%, and neither copy drifts at the end by the rule above. Under the load of other runs the two copies took more than the 30 minutes that signoff allows a deck (1802 s of CPU with the step at 1.2 us), so the step now comes at 1.0 us, the run ends at 1.5 us, and the bench may take 60 minutes.
+**Supply step read during start-up.** alc_step stepped the supply at 900 ns while the envelope still fell from its start-up peak. The step now goes to one of two copies of the IP on one time axis, and the script reads the difference of their envelopes. It prints nothing unless the envelope's mean over the first and the last 50 ns of the 200 ns before the step agree within 0.1%, and neither copy drifts at the end by the rule above. Under the load of other runs the two copies took more than the 30 minutes that signoff allows a deck (1802 s of CPU with the step at 1.2 us), so the step now comes at 1.0 us, the run ends at 1.5 us, and the bench may take 60 minutes. That run (`signoff sim signoff/ascfbosc.toml alc_step --corner tt`, 2925 s of CPU on a busy machine) prints nothing on these cells: before the step the envelope's mean moved 0.99% in 150 ns, at its turn from 465.4 mV at 0.75 us to 454.7 mV at 1.0 us. At 1.5 us the stepped copy read 466.7 mV against the twin's 462.3 mV, while the twin alone still rose 0.8 mV in every 50 ns, the drift that the twin takes out of the reading.
 
 **Re-enable deck not regulating when alc_en fell.** The first alc_reenable run at ss_cold started the resonator with a kick of 50, which gave about 640 mV at xin, well above A_reg. With the loop's integrator starting empty, the envelope still fell 2.2% in 100 ns at 0.8 us, when alc_en fell, so the deck printed nothing. The kick is now 37. In the same run alc_en's return at 1.0 us left the core at full current until about 1.3 us, then the swing fell to 288 mV (0.61 of A_reg) at 1.7 us and was 401 mV at 2.1 us, the slow recovery of case 21.
 
 **Floor deck bound to the cells' ports.** alc_floor instantiated bandgap_ref and amp_control with their own port lists, which the loop's redesign changes (amp_control gains osc_ok, bandgap_ref loses alc_en). It now runs the IP itself, with alc_en high and test_en low, and holds pk at 0.8 V through 1 kOhm, so that amp_control rests on its clamp whatever its ports are. The detector's follower only charges pk and its sink draws a few microamperes, so pk stays near 0.8 V. At tt it reads 272.2 mV at xin (0.579 of A_reg) with the core at 162 uA (`signoff sim signoff/ascfbosc.toml alc_floor --corner tt`, 656 s of CPU on a busy machine). The envelope approaches the floor's swing with a time constant near 200 ns (266.2 mV at 0.8 us, 272.4 mV at 1.2 us), so the run keeps its 1.2 us, because a shorter one reads the floor low. alc_floor_gain still instantiates both cells, since its break at g needs the core on its own, and must take their new port lists when they land.
+
+**Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns. It now runs with a 1 ns maximum step, as the detector deck does, and the truncation error still shortens the steps where a node moves. At tt it reads 0.0048 uA, as before, in 8.9 s of user time for the whole `signoff sim` against 175 s for the deck at a 10 ps step, both on a busy machine.
 
 ## Layout
 
