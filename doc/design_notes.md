@@ -136,7 +136,7 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 ## Benches and run time
 
-**Fixed-mode runs slowed by the loop's idle cells.** The steady bench at tt took 215 s of CPU at e63fa0d against 133 s at 78d76e2. The deck that `signoff sim signoff/ascfbosc.toml steady --corner tt` writes was cut to 200 ns, given `rusage all`, and run with `/usr/bin/time -v ngspice -b run.sp` beside the same deck built from the cells and top level of 78d76e2 (extracted core in both). It took 113.7 s of user time against 66.7 s, with the same steps: 23048 against 23081 accepted time points, 4560 against 4624 rejected, and 111956 against 112347 Newton iterations. Only the work of each iteration grew, the matrix load from 50.5 s to 85.0 s and the circuit from 1022 to 1554 equations. With alc_en low, amp_control (42 MOSFETs) and bandgap_ref (24 MOSFETs, 9 PNPs and 35 res_high_po units, each a subcircuit of two resistors and two capacitors) are off, yet every device is evaluated at every iteration. The squarer and the TSPC stages gained 10 devices for the power-down repairs. No node of either cell shortens the step, and the strap, the wire loads, bias_cgm and the detector leave the step count unchanged, so no bench change can win the time back. Fewer devices in bandgap_ref and amp_control (the bandgap's resistor string in fewer, longer units above all) would, as would fewer time points in each bench.
+**Fixed-mode runs slowed by the loop's idle cells.** The steady bench at tt took 215 s of CPU at e63fa0d against 133 s at 78d76e2. The deck that `signoff sim signoff/ascfbosc.toml steady --corner tt` writes was cut to 200 ns, given `rusage all`, and run with `/usr/bin/time -v ngspice -b run.sp` beside the same deck built from the cells and top level of 78d76e2 (extracted core in both). It took 113.7 s of user time against 66.7 s, with the same steps: 23048 against 23081 accepted time points, 4560 against 4624 rejected, and 111956 against 112347 Newton iterations. Only the work of each iteration grew, the matrix load from 50.5 s to 85.0 s and the circuit from 1022 to 1554 equations. With alc_en low, amp_control (42 MOSFETs) and bandgap_ref (24 MOSFETs, 9 PNPs and 35 res_high_po units, each a subcircuit of two resistors and two capacitors) are off, yet every device is evaluated at every iteration. A second pair of runs, with both cells replaced by 1 GOhm on each of their ports, took 86.2 s against 149.5 s for the full deck, again with the same steps (23049 against 23048 accepted, 4574 against 4560 rejected), and 1083 against 1554 equations. The two cells thus make the whole slowdown, the full deck taking 1.73 times as long. No node of either cell shortens the step, and the strap, the wire loads, bias_cgm, the detector and the squarer leave the step count unchanged, so no bench change can win the time back. Fewer devices in bandgap_ref and amp_control (the bandgap's resistor string in fewer, longer units above all) would, as would fewer time points in each bench.
 
 **A 20 ps step saves little and moves the figures.** The alc deck at tt took 770 s of CPU at a 10 ps maximum step (132809 points) and 752 s at 20 ps, where 97273 points were accepted and 35780 rejected, because the truncation error at reltol 1e-4, not the maximum step, sets most steps. At 20 ps lo_ok_mv read 988 against 908, detect_ns 488 against 465, and the drift 0.28% against 0.34%. Every whole-IP deck keeps its 10 ps step.
 
