@@ -18,23 +18,17 @@ ren en_source en 50
 varm arm_source 0 pwl(0 0 {t_arm} 0 {t_arm + 100p} {vdd})
 rarm arm_source arm 50
 
-* bandgap alone on its own supply, en and alc_en high through 50 ohm
+* bandgap alone on its own supply, en high through 50 ohm
 vbg vdd_bg 0 {vdd}
 vbg_en bg_en_source 0 {vdd}
 rbg_en bg_en_source bg_en 50
-rbg_alc bg_en_source bg_alc_en 50
-xbg vtp vtn bg_alc_en bg_en vdd_bg 0 bandgap_ref
+xbg vtp vtn bg_en vdd_bg 0 bandgap_ref
 
-* two powered-down copies, one with en low and one with alc_en low
+* a powered-down copy with en low
 vbg_low bg_low_source 0 0
 vbg_off_en vdd_off_en 0 {vdd}
 rbg_off_en_en bg_low_source off_en_en 50
-rbg_off_en_alc bg_en_source off_en_alc 50
-xbg_off_en off_en_vtp off_en_vtn off_en_alc off_en_en vdd_off_en 0 bandgap_ref
-vbg_off_alc vdd_off_alc 0 {vdd}
-rbg_off_alc_en bg_en_source off_alc_en 50
-rbg_off_alc_alc bg_low_source off_alc_alc 50
-xbg_off_alc off_alc_vtp off_alc_vtn off_alc_alc off_alc_en vdd_off_alc 0 bandgap_ref
+xbg_off_en off_en_vtp off_en_vtn off_en_en vdd_off_en 0 bandgap_ref
 
 * detector at the regulated amplitude
 idet1 ib1 0 pwl(0 0 {t_en} 0 {t_en + 100p} 5u)
@@ -42,7 +36,7 @@ bx1 xs1 0 v = ({xin_dc} + {xin_dc_slope} * (temper - 27)) * (1 - exp(-max(time -
 rx1 xs1 xin1 50
 xdet1 xin1 arm ib1 pk1 ref1 vdd 0 en peak_detector
 
-.save v(vtp) v(vtn) i(vbg) i(vbg_off_en) i(vbg_off_alc) v(pk1) v(ref1)
+.save v(vtp) v(vtn) i(vbg) i(vbg_off_en) v(pk1) v(ref1)
 
 .control
 set num_threads=1
@@ -54,13 +48,11 @@ let vtp_mv = v(vtp) * 1000
 let vtn_mv = v(vtn) * 1000
 let ibg_ua = -i(vbg) * 1e6
 let ibg_off_en_ua = abs(i(vbg_off_en)) * 1e6
-let ibg_off_alc_ua = abs(i(vbg_off_alc)) * 1e6
 echo "vt_mv = $&vt_mv"
 echo "vtp_mv = $&vtp_mv"
 echo "vtn_mv = $&vtn_mv"
 echo "ibg_ua = $&ibg_ua"
 echo "ibg_off_en_ua = $&ibg_off_en_ua"
-echo "ibg_off_alc_ua = $&ibg_off_alc_ua"
 set vt_op = $&vt_mv
 
 * detector after the amplitude has settled
@@ -69,10 +61,13 @@ let d1 = v(pk1) - v(ref1)
 wrdata detector_wave.txt d1
 meas tran m1 avg d1 from=240n to=260n
 meas tran e1 avg d1 from=220n to=240n
+meas tran r1 avg v(ref1) from=240n to=260n
 let det_mv = m1 * 1000
 let det_drift_mv = (m1 - e1) * 1000
 echo "det_mv = $&det_mv"
 echo "det_drift_mv = $&det_drift_mv"
+let ref_mv = r1 * 1000
+echo "ref_mv = $&ref_mv"
 
 * errors against the design value and between the two
 let vt_err_pct = abs($vt_op - vt_design * 1000) / (vt_design * 1000) * 100

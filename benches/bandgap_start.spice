@@ -6,10 +6,9 @@ Bandgap start-up from a supply ramp and from en
 vsup vdd 0 pwl(0 0 10u {vdd})
 ven en_source 0 pwl(0 0 10u {vdd} 14u {vdd} 14.0001u 0 16u 0 16.0001u {vdd})
 ren en_source en 50
-ralc vdd alc_en 50
 
 * bandgap with the gate load of an input pair on each output
-xbg vtp vtn alc_en en vdd 0 bandgap_ref
+xbg vtp vtn en vdd 0 bandgap_ref
 cvtp vtp 0 50f
 cvtn vtn 0 50f
 

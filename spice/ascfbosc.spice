@@ -37,7 +37,7 @@ cw_ref ref vss 2f
 cw_osc_ok osc_ok vss 3f
 
 * amplitude control, drawing i_alc from the core mirror's input
-xreference vtp vtn alc_en en vdd vss bandgap_ref
+xreference vtp vtn en vdd vss bandgap_ref
 xcontrol pk ref vtp vtn ib_alc ib_core alc_en en vdd vss amp_control
 cw_vtp vtp vss 2f
 cw_vtn vtn vss 2f

@@ -7,7 +7,6 @@ E {}
 T {Bandgap reference} -400 -600 0 0 0.3 0.3 {}
 C {opin.sym} -400 -540 0 0 {name=p1 lab=vtp}
 C {opin.sym} -400 -510 0 0 {name=p2 lab=vtn}
-C {ipin.sym} -400 -480 0 0 {name=p3 lab=alc_en}
 C {ipin.sym} -400 -450 0 0 {name=p4 lab=en}
 C {iopin.sym} -400 -420 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=p6 lab=vss}
@@ -29,26 +28,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {NAND of en and alc_en} 60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpa2
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=alc_en}
-C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {NAND of en and alc_en} 460 -70 0 0 0.2 0.2 {}
+T {inverter on en} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mna1
 W=0.42
 L=0.15
@@ -65,28 +45,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=en}
-C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=nand}
+C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {NAND of en and alc_en} 860 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mna2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=nand}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=alc_en}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {NAND of en and alc_en} 1260 -70 0 0 0.2 0.2 {}
+T {inverter on en} 860 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mpi
 W=0.84
 L=0.15
@@ -105,7 +66,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {on, high while both are high} 1660 -70 0 0 0.2 0.2 {}
+T {on, buffered en} 1660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mni
 W=0.42
 L=0.15
@@ -124,7 +85,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {on, high while both are high} 2060 -70 0 0 0.2 0.2 {}
+T {on, buffered en} 2060 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mpoff
 W=0.84
 L=0.15
