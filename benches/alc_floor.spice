@@ -24,12 +24,13 @@ xmixer lo 0 mixer_load
 xdet xin arm ib_det pk ref vdd 0 en peak_detector
 xcmp pk ref ib_cmp en ok vdd 0 arm comparator
 
-* amp_control on its clamp: its pk input held 0.6 V above ref, far past the target
+* amp_control on its clamp: its pk input held 0.6 V above ref, far past the target,
+* and en standing in for alc_en and osc_ok
 xbgr vtp vtn en vdd 0 bandgap_ref
 vover over_source ref 0.6
 rover over_source pk_high 1k
 cpk pk_high 0 100f
-xalc pk_high ref vtp vtn ib_alc ib_core en en vdd 0 amp_control
+xalc pk_high ref vtp vtn ib_alc ib_core en en en vdd 0 amp_control
 
 .options vntol=1e-9 abstol=1e-14
 .save v(xin) i(vcore) v(pk) v(ref) i(v.xres.vmot)

@@ -8,7 +8,7 @@ specification was eased. The last column names what now covers the finding.
 A second reading of the plan added case 10, a reading of the plans for
 the corners, the drawn core, the model and the logic added cases 11 to 15,
 and a reading of the plan for the amplitude control loop added cases 16 to
-20.
+20, and a reading of the loop as built added cases 21, 24 and 25.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +328,37 @@ and a reading of the plan for the amplitude control loop added cases 16 to
      - Rows alc_power_tt (at most 2.0 mW at tt) and alc_power (at most
        2.6 mW at every corner); the alc bench prints the core current and
        the mission-mode power.
+   * - 21
+     - The loop throws away the start-up margin: the core fell below half
+       its full current 122 ns to 338 ns after en while the envelope was 2%
+       to 6% of A_reg, and osc_ok came up to 168 ns later than in the fixed
+       mode.
+     - high
+     - amp_control is held while en, alc_en or osc_ok is low: i_alc is
+       switched off and the integrator is tied to a replica preset, from
+       which it starts at release. No rate term or fast path remains.
+     - The alc bench's start-up and enable-to-osc_ok figures at every
+       corner, and the alc_en re-enable at ss_cold. With vtn held at ref
+       by bench sources, osc_ok comes 301, 482 and 282 ns after en at tt,
+       ss_cold and ff_hot, the core at arm is held until release, and the
+       overshoot is 15.2%, 2.0% and 33.3% (README, Amplitude control).
+   * - 24
+     - Offsets use up the swing band: the half point of alc_transfer spread
+       from 212 to 282 mV in four samples, with 400 kOhm of degeneration
+       leaving a Gm of 1.6 to 2 uS.
+     - high
+     - No degeneration, 1 uA tails, lvt input devices of 32 um2, cascoded
+       one-to-one copies, and alc_transfer biased at the chip's pk and ref.
+     - Row alc_transfer_half with 30 mismatch samples at every corner.
+   * - 25
+     - amp_control is not an integrator: its DC gain was about 15 and o sat
+       at vdd minus the V-to-I device's threshold, so the swing followed
+       the supply.
+     - high
+     - Cascodes on both sides of o for a DC gain near 3000 at tt, o and
+       the integrating capacitor referred to vss, and an NMOS V-to-I device
+       with a mirror.
+     - Rows alc_pushing, alc_step_error and alc_transfer_half.
 
 Crossings
 ---------

@@ -38,7 +38,7 @@ cw_osc_ok osc_ok vss 3f
 
 * amplitude control, drawing i_alc from the core mirror's input
 xreference vtp vtn en vdd vss bandgap_ref
-xcontrol pk ref vtp vtn ib_alc ib_core alc_en en vdd vss amp_control
+xcontrol pk ref vtp vtn ib_alc ib_core alc_en en osc_ok vdd vss amp_control
 cw_vtp vtp vss 2f
 cw_vtn vtn vss 2f
 cw_ib_alc ib_alc vss 3f

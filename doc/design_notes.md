@@ -134,6 +134,22 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Holding the integrator after enable raised the overshoot.** When the input stage starts, the rate capacitor's charge pulls the integrator down within 0.25 us, which sends the core to its floor at ss_cold and leaves the envelope approaching A_reg late, the ripple row's miss. A delayed release that held the integrator empty removed that charge, but the envelope then grew 100 ns earlier and the overshoot rose to 29% at ff_hot, because the integrator must slew from vdd to the output device's operating point once released (record doc/records/alc_3_startup_hold.md). The hold was removed. A preset of the integrator near its operating point is the change left to try.
 
+**Regular-threshold input pairs left no tail headroom.** The second design of amp_control took pfet_01v8 pairs without degeneration, whose source-gate voltage at 0.5 uA is near 1.1 V, so pair 1's common source sat at 1.41 V at tt with pk at 0.34 V, too close to a 1.62 V supply at ss_cold. lvt pairs put the two sources at 0.95 V and 0.73 V at tt.
+
+**A plain mirror output gave the integrator a gain of 70.** With uncascoded copies, the half point of alc_transfer moved 10 mV as o crossed the V-to-I device's range at tt (cell .dc with V_t at 262 mV), which is the finite-gain fault of the first design again. The copies and the PMOS mirror now have cascodes biased from s2 and pb, on the output and on the copy branch alike, and the gain from pk to o is about 2900 at tt, 3500 at ss_cold and 410 at ff_hot.
+
+**Switches in the sources of the output copies shifted the balance.** A minimum switch in the source of a copy in weak inversion dropped about 2.5 mV and moved the half point by 3 mV. The output stage has no switch now. While the loop is held, switches tie o and c to the preset, and the transconductor's current flows into the preset replica.
+
+**The clamp fell short of four units.** The V-to-I mirror at a low overdrive needed more voltage across Mpo than Mcl could spare, and an NMOS series switch with its source at ib_core passed 15.6 uA at most, so the floor read 0.24 to 0.29 of full current. The mirror now uses lvt fingers of W 1 L 2, Rv is 37.5 kOhm, so that o can ask for well over the clamp, and the series switch is W 4. alc_transfer reads the floor as 0.22 at tt, 0.24 at ss_cold and 0.21 at ff_hot.
+
+**The V-to-I gain is half the mirror's ratio.** The mirror of 5 gives 47 uA/V at tt rather than about 100 uA/V, because Mpo's source sits below vdd on the clamp device and its body is at vdd. Gm and the V-to-I gain are read by a .dc with o held by a source, and Ci and Rz come from those figures and the plant's 19 kOhm.
+
+**The proportional step at release undid the preset.** Released at osc_ok, pk - ref is still about 120 mV short of V_t, so the transconductor sinks its full current through Rz and o fell 0.15 V below c at tt. That took i_alc from the preset to near zero while the envelope still grew, and with the V-to-I device switched off while held, i_alc also needed 40 ns to start. The envelope overshot by 40% at tt and 35% at ff_hot in the whole IP with V_t from ideal sources. The V-to-I device now runs while held, and Rz is 38 kOhm, a zero at 2.6 MHz, which halves the step for a phase margin near 60 degrees.
+
+**A run latch on the first zero crossing came late.** Holding the loop after osc_ok until pk - ref first reached V_t, sensed by a copy of the output stage, set 60 ns late at tt (the envelope overshot by 62%) and never at ff_hot, where the copy's offset and the slow mirror node kept its node low. The latch was removed.
+
+**vtn far from ref saturates the pairs.** With the present bandgap_ref's vtn at 207 mV and ref at 95 mV at ss_cold, pair 2 is tilted past its linear range, pair 1 cannot balance it, and the transconductor's output stays near zero whatever the error, so the loop rested on its clamp at 0.43 of A_reg. The cell is designed for vtn within 40 mV of ref, as the bandgap's redesign places it. Degeneration would widen the range but bring back the tail-mismatch offset of the first design.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
