@@ -151,8 +151,8 @@ end
 echo "falling = $&falling"
 if vt_coarse > 0
   * the transfer is steep: refine the half point within 5 mV in 0.1 mV steps
-  let fine_from = ref_chip + vt_coarse - 0.005
-  let fine_to = ref_chip + vt_coarse + 0.005
+  let fine_from = v(ref)[0] + vt_coarse - 0.005
+  let fine_to = v(ref)[0] + vt_coarse + 0.005
   set half_current = "$&ihalf"
   set rising_flag = "$&rising"
   dc vpk $&fine_from $&fine_to 0.1m
@@ -161,6 +161,13 @@ if vt_coarse > 0
   let ih = $half_current
   let vt_half = -1
   let pk_half = -1
+  * measure only on the fine sweep's own 101 points
+  if length(dv) < 90
+    let ih = -1
+  end
+  if length(dv) > 110
+    let ih = -1
+  end
   if $rising_flag > 0
     meas dc vt_half find dv when ialc=ih rise=1
     meas dc pk_half find v(pk) when ialc=ih rise=1

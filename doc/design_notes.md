@@ -150,6 +150,8 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **vtn far from ref saturates the pairs.** With the present bandgap_ref's vtn at 207 mV and ref at 95 mV at ss_cold, pair 2 is tilted past its linear range, pair 1 cannot balance it, and the transconductor's output stays near zero whatever the error, so the loop rested on its clamp at 0.43 of A_reg. The cell is designed for vtn within 40 mV of ref, as the bandgap's redesign places it. Degeneration would widen the range but bring back the tail-mismatch offset of the first design.
 
+**Offset still wider than the band.** In 15 mismatch samples at tt, alc_transfer's half point ranged from 247.5 mV to 277.5 mV, a sigma near 9 mV against the 262 mV design value, so three samples fall outside 249 mV to 275 mV (`signoff sim signoff/ascfbosc.toml alc_transfer --corner tt -j 1`, a deck whose half point was then read to 5 mV only). Without degeneration the offset comes from the threshold mismatch of the four input devices and of the weak-inversion copies, each of whose sigma reaches the input about twice. Larger input devices and copies in stronger inversion with longer channels are the next step; the input devices load pk and ref, whose filters sit near 15 ns.
+
 ## Layout
 
 **Rg could not be drawn.** The schematic gave Rg as res_high_po with W 2 um and L 0.35 um, a width that the kit's generator does not draw and a length under its 0.5 um minimum. The kit's fixed-width models of 2.85 um and below carry an end resistance that rises at low bias, so a 2.85 um strip cannot go below about 347 ohm at tt. Rg is now res_high_po_5p73 with L 3.3 um, which gives 254 ohm at tt against 255 ohm before (ngspice operating point, 1 mV across it, -40 C to 85 C within 7 ohm).
