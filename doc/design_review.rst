@@ -350,8 +350,8 @@ and a reading of the plan for the amplitude control loop added cases 16 to
      - No degeneration, 1 uA tails, lvt input devices of 32 um2, cascoded
        one-to-one copies, and alc_transfer biased at the chip's pk and ref.
      - Row alc_transfer_half with 30 mismatch samples at every corner. The
-       nominal half point is 262.5 mV at every corner, but 15 samples at tt
-       range from 247.5 mV to 277.5 mV, so the row stands in
+       nominal half point is 262.0 mV at tt, but 15 samples at tt range
+       from 247.5 mV to 277.5 mV (read to 5 mV), so the row stands in
        signoff/pending.
    * - 25
      - amp_control is not an integrator: its DC gain was about 15 and o sat
