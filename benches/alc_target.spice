@@ -1,7 +1,7 @@
 Bandgap target V_t against the peak detector's reading at the regulated amplitude
 .param a_reg = 0.47
-* design value of V_t, the detector's pk - ref at a_reg at tt
-.param vt_design = 0.270
+* design value of V_t, centred between the detector's pk - ref at a_reg at the three corners
+.param vt_design = 0.260
 .csparam vt_design = {vt_design}
 .param xin_dc = 0.522
 * xin's mean falls with temperature at the regulated point: 546 mV at ss_cold

@@ -1,5 +1,5 @@
 Bandgap start-up from a supply ramp and from en
-.param vt_design = 0.270
+.param vt_design = 0.260
 .csparam vt_design = {vt_design}
 
 * supply ramp over 10 us, en low from 14 us to 16 us with 100 ps edges
@@ -16,7 +16,7 @@ cvtn vtn 0 50f
 
 .control
 set num_threads=1
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 let vt = v(vtp) - v(vtn)
 wrdata bandgap_start_wave.txt vt v(en)
 
@@ -49,7 +49,8 @@ else
   echo "V_t did not settle near its design value after the supply ramp"
 end
 
-* enable: last crossing of 90% after en rises at 16 us
+* enable: last crossing of 90%, peak over the settled value, and the time
+* from en until V_t stays within 5% of it
 if end_ok
   let lo = 0.9 * vt_end
   meas tran vt_off max vt from=15.5u to=16u
@@ -58,6 +59,25 @@ if end_ok
   let en_t90_us = (t_en - 16u) * 1e6
   echo "vt_off_mv = $&vt_off_mv"
   echo "en_t90_us = $&en_t90_us"
+
+  meas tran vt_peak max vt from=16u to=20u
+  let peak_ratio = vt_peak / vt_end
+  echo "peak_ratio = $&peak_ratio"
+
+  * V_t starts from zero, so it crosses the lower edge of the band at least
+  * once; it crosses the upper edge only if it rises past it.
+  let band_lo = 0.95 * vt_end
+  let band_hi = 1.05 * vt_end
+  meas tran t_band_lo when vt=band_lo cross=last from=16u to=20u
+  let t_valid = t_band_lo
+  if vt_peak > band_hi
+    meas tran t_band_hi when vt=band_hi cross=last from=16u to=20u
+    if t_band_hi > t_valid
+      let t_valid = t_band_hi
+    end
+  end
+  let valid_ns = (t_valid - 16.0001u) * 1e9
+  echo "valid_ns = $&valid_ns"
 else
   echo "V_t did not settle near its design value after en"
 end

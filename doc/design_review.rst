@@ -7,8 +7,9 @@ that showed it. The plan was changed for every finding, and no limit of the
 specification was eased. The last column names what now covers the finding.
 A second reading of the plan added case 10, a reading of the plans for
 the corners, the drawn core, the model and the logic added cases 11 to 15,
-and a reading of the plan for the amplitude control loop added cases 16 to
-20.
+a reading of the plan for the amplitude control loop added cases 16 to
+20, and a reading of the loop as built added cases 22 and 23 on its
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +329,24 @@ and a reading of the plan for the amplitude control loop added cases 16 to
      - Rows alc_power_tt (at most 2.0 mW at tt) and alc_power (at most
        2.6 mW at every corner); the alc bench prints the core current and
        the mission-mode power.
+   * - 22
+     - V_t is near zero for 0.2 us to 0.45 us after en and then peaks at
+       three to four times its settled value, and bandgap_ref restarts at
+       every rise of alc_en.
+     - high
+     - bandgap_ref runs whenever en is high and has no alc_en port. The
+       peak after en is not yet mended (see the pending list).
+     - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
+       with 30 mismatch samples at every corner.
+   * - 23
+     - At ss_cold one of 30 mismatch samples never starts from the supply
+       ramp and is held in the state where only R2 carries current.
+     - high
+     - R2a is one unit longer than R2b, so in that state node A sits 5%
+       above node B and the amplifier raises the current until Q1
+       conducts. Every sample starts at every corner.
+     - Rows bandgap_start_ramp and bandgap_start_enable with 30 mismatch
+       samples at every corner.
 
 Crossings
 ---------

@@ -184,3 +184,11 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **Slow start-ups did not fit in the growth run.** At a loop gain near 1.1 the growth time constant is about 1.2 us, and a run that waits for the envelope to settle would take several microseconds of transistor time. The growth run now lasts four small-signal time constants, at most 1.2 us, and the compression fit extrapolates the steady amplitude. Under the fault the model bench takes about 9 minutes of CPU at tt and 8 at ff_hot.
 
 **Decks read differently outside signoff.** Run by hand with ngspice, the loop deck read a loop gain of 4.97 and the bias deck a core current of 925 uA at tt, against 4.72 and 753 uA under `signoff sim`. signoff starts ngspice in its HSPICE compatibility mode with a scale of 1e-6, which the kit's models need. Every figure of the model bench comes from runs under signoff.
+
+**Bandgap held with only R2 conducting.** With R2a and R2b equal, every current too small to turn on the PNPs balanced the amplifier, and a mismatch offset of about 1 mV held one sample at ss_cold there after the supply ramp. R2a now has 20 units against R2b's 19, so node A sits 5% above node B in that state and the amplifier raises the current until Q1 conducts. All 30 samples start from the ramp and from en at the three corners.
+
+**vtn moved down, V_t rose at ss_cold.** The follower that puts vtn near the detector's ref leaves vtp near 0.3 V, while node A sits at Vbe. Mpo then has 0.2 V to 0.5 V more drain voltage than Mpa and Mpb, and channel-length modulation raised V_t by about 3% at ss_cold and tt against ff_hot. R2 was lengthened to 19 and 20 units, which lowers the CTAT share, and Mpo's width centres V_t at 260 mV. The three corners read 256 mV to 263 mV.
+
+**Faster start-up kicks latched at high current.** A single pull-up of W 0.42 L 4 on the kick node, or a kick device of L 1 or L 2, brought V_t up within 50 ns, but at ff_hot the kick stayed on: Mns, with its gate at a Vbe near 0.6 V, could not pull the kick node below the stronger pull-up, and V_t latched near 1.0 V. A tail of a full branch current latched the same way. The stacked weak pull-up stays, and with it the peak after en (record doc/records/bandgap_start_1_kick.md).
+
+**Larger input pair slowed the settling.** The low-threshold pair at W 8 L 4 cut V_t's sigma at tt from 15.7 mV to 9.8 mV, but V_t took 2.7 us to settle within 5% after en. W 8 L 2 gives 11 mV and 0.6 us to 0.9 us. The W 4 L 4 sources now set most of the spread.
