@@ -296,7 +296,8 @@ reference.
      - high
      - V_t comes from bandgap_ref, a current-mode bandgap on the kit's PNP
        with its start-up, as the difference of two taps on matched
-       res_high_po units. Its temperature slope is half the detector's.
+       res_high_po units. V_t is nearly flat over the corners, and its
+       design value lies midway between the detector's readings.
      - Rows alc_target and alc_target_detector (V_t and the detector's
        reading at A_reg, each against V_t's design value), and
        bandgap_start_ramp and bandgap_start_enable.

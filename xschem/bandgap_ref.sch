@@ -180,7 +180,7 @@ C {lab_pin.sym} 820 190 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 220 0 0 {name=l34 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 820 250 0 1 {name=l35 sig_type=std_logic lab=vtp}
 C {lab_pin.sym} 820 220 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {output copy into Rt; W 4.26 centres V_t at 260 mV over the corners} 860 150 0 0 0.2 0.2 {}
+T {output copy into Rt, W 4.26 centres V_t at 260 mV over the corners} 860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 220 0 0 {name=Mpc
 W=2
 L=4

@@ -189,6 +189,8 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **vtn moved down, V_t rose at ss_cold.** The follower that puts vtn near the detector's ref leaves vtp near 0.3 V, while node A sits at Vbe. Mpo then has 0.2 V to 0.5 V more drain voltage than Mpa and Mpb, and channel-length modulation raised V_t by about 3% at ss_cold and tt against ff_hot. R2 was lengthened to 19 and 20 units, which lowers the CTAT share, and Mpo's width centres V_t at 260 mV. The three corners read 256 mV to 263 mV.
 
-**Faster start-up kicks latched at high current.** A single pull-up of W 0.42 L 4 on the kick node, or a kick device of L 1 or L 2, brought V_t up within 50 ns, but at ff_hot the kick stayed on: Mns, with its gate at a Vbe near 0.6 V, could not pull the kick node below the stronger pull-up, and V_t latched near 1.0 V. A tail of a full branch current latched the same way. The stacked weak pull-up stays, and with it the peak after en (record doc/records/bandgap_start_1_kick.md).
+**Faster start-up kicks latched at high current.** A single pull-up of W 0.42 L 4 on the kick node, or a kick device of L 1 or L 2, brought V_t up within 50 ns, but at ff_hot the kick stayed on, because Mns, with its gate at a Vbe near 0.6 V, could not pull the kick node below the stronger pull-up, and V_t latched near 1.0 V. The stacked weak pull-up stays, and with it the peak after en (record doc/records/bandgap_start_1_kick.md).
 
-**Larger input pair slowed the settling.** The low-threshold pair at W 8 L 4 cut V_t's sigma at tt from 15.7 mV to 9.8 mV, but V_t took 2.7 us to settle within 5% after en. W 8 L 2 gives 11 mV and 0.6 us to 0.9 us. The W 4 L 4 sources now set most of the spread.
+**Bandgap latched at high current with a larger tail.** A tail of a full branch current, mirrored from the source gates, held V_t near 850 mV at ss_cold. With the source gates low, the tail drew more than the W 1 mirror loads could deliver, both amplifier outputs fell to the tail node, and the source gates stayed low. The tail stays at half a branch current. A tail fed from a resistor removes that loop but leaves the zero-current state stable, because both inputs then sit at 0 V (record doc/records/bandgap_start_2_clamp.md).
+
+**Larger input pair slowed the settling.** The low-threshold pair at W 8 L 4 cut V_t's sigma at tt from 15.7 mV to 9.8 mV, but V_t took 2.7 us to settle within 5% after en. W 8 L 2 gives 11 mV and 0.6 us to 0.9 us. The sources and the pair now share the spread about equally.
