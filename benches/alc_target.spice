@@ -1,22 +1,7 @@
-Bandgap target V_t against the peak detector's reading at the regulated amplitude
-.param a_reg = 0.47
-* design value of V_t, centred between the detector's pk - ref at a_reg at the three corners
+Bandgap target V_t against its design value
+* design value of V_t, centred between the detector's readings at A_reg at the three corners
 .param vt_design = 0.260
 .csparam vt_design = {vt_design}
-.param xin_dc = 0.522
-* xin's mean falls with temperature at the regulated point: 546 mV at ss_cold
-* and 502 mV at ff_hot in the alc bench, about -0.35 mV/K
-.param xin_dc_slope = -0.35m
-.param t_en = 10n
-.param t_arm = 40n
-.param t_rise = 20n
-
-* supply, en and arm through 50 ohm
-vdd vdd 0 {vdd}
-ven en_source 0 pwl(0 0 {t_en} 0 {t_en + 100p} {vdd})
-ren en_source en 50
-varm arm_source 0 pwl(0 0 {t_arm} 0 {t_arm + 100p} {vdd})
-rarm arm_source arm 50
 
 * bandgap alone on its own supply, en high through 50 ohm
 vbg vdd_bg 0 {vdd}
@@ -30,18 +15,12 @@ vbg_off_en vdd_off_en 0 {vdd}
 rbg_off_en_en bg_low_source off_en_en 50
 xbg_off_en off_en_vtp off_en_vtn off_en_en vdd_off_en 0 bandgap_ref
 
-* detector at the regulated amplitude
-idet1 ib1 0 pwl(0 0 {t_en} 0 {t_en + 100p} 5u)
-bx1 xs1 0 v = ({xin_dc} + {xin_dc_slope} * (temper - 27)) * (1 - exp(-max(time - t_en, 0) / 5n)) + {a_reg} * min(max(time - t_arm, 0) / t_rise, 1) * sin(2 * pi * 1.92e9 * time)
-rx1 xs1 xin1 50
-xdet1 xin1 arm ib1 pk1 ref1 vdd 0 en peak_detector
-
-.save v(vtp) v(vtn) i(vbg) i(vbg_off_en) v(pk1) v(ref1)
+.save v(vtp) v(vtn) i(vbg) i(vbg_off_en)
 
 .control
 set num_threads=1
 
-* operating point of the bandgap and of its powered-down copies
+* operating point of the bandgap and of its powered-down copy
 op
 let vt_mv = (v(vtp) - v(vtn)) * 1000
 let vtp_mv = v(vtp) * 1000
@@ -53,28 +32,9 @@ echo "vtp_mv = $&vtp_mv"
 echo "vtn_mv = $&vtn_mv"
 echo "ibg_ua = $&ibg_ua"
 echo "ibg_off_en_ua = $&ibg_off_en_ua"
-set vt_op = $&vt_mv
 
-* detector after the amplitude has settled
-tran 10p 260n 0 10p
-let d1 = v(pk1) - v(ref1)
-wrdata detector_wave.txt d1
-meas tran m1 avg d1 from=240n to=260n
-meas tran e1 avg d1 from=220n to=240n
-meas tran r1 avg v(ref1) from=240n to=260n
-let det_mv = m1 * 1000
-let det_drift_mv = (m1 - e1) * 1000
-echo "det_mv = $&det_mv"
-echo "det_drift_mv = $&det_drift_mv"
-let ref_mv = r1 * 1000
-echo "ref_mv = $&ref_mv"
-
-* errors against the design value and between the two
-let vt_err_pct = abs($vt_op - vt_design * 1000) / (vt_design * 1000) * 100
-let det_err_pct = abs(det_mv - vt_design * 1000) / (vt_design * 1000) * 100
-let track_err_pct = abs($vt_op - det_mv) / det_mv * 100
+* error against the design value
+let vt_err_pct = abs(vt_mv - vt_design * 1000) / (vt_design * 1000) * 100
 echo "vt_err_pct = $&vt_err_pct"
-echo "det_err_pct = $&det_err_pct"
-echo "track_err_pct = $&track_err_pct"
 .endc
 .end

@@ -68,7 +68,7 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 | amp_control current, at zero error | 13 uA at tt |
 | bandgap_ref current | 6.8 uA at tt, 5.4 uA at ss_cold, 8.1 uA at ff_hot |
 
-The bandgap_ref figures and the detector's readings come from `signoff sim signoff/ascfbosc.toml alc_target --corner tt` (and ss_cold, ff_hot) on the schematic, run outside CI; the CI run below predates them.
+The bandgap_ref figures come from `signoff sim signoff/ascfbosc.toml alc_target --corner tt` and the detector's readings from `signoff sim signoff/ascfbosc.toml alc_target_detector --corner tt` (and ss_cold, ff_hot), on the schematic and outside CI. The CI run below predates them.
 
 ## Results
 
