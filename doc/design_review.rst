@@ -9,6 +9,8 @@ A second reading of the plan added case 10, a reading of the plans for
 the corners, the drawn core, the model and the logic added cases 11 to 15,
 a reading of the plan for the amplitude control loop added cases 16 to
 20, and a reading of the loop as built added cases 21 to 26.
+20, and a reading of the loop as built added cases 22 and 23 on its
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +297,8 @@ a reading of the plan for the amplitude control loop added cases 16 to
      - high
      - V_t comes from bandgap_ref, a current-mode bandgap on the kit's PNP
        with its start-up, as the difference of two taps on matched
-       res_high_po units. Its temperature slope is half the detector's.
+       res_high_po units. V_t is nearly flat over the corners, and its
+       design value lies midway between the detector's readings.
      - Rows alc_target and alc_target_detector (V_t and the detector's
        reading at A_reg, each against V_t's design value), and
        bandgap_start_ramp and bandgap_start_enable.
@@ -386,6 +389,24 @@ a reading of the plan for the amplitude control loop added cases 16 to
        the integrating capacitor referred to vss, and an NMOS V-to-I device
        with a mirror.
      - Rows alc_pushing, alc_step_error and alc_transfer_half.
+   * - 22
+     - V_t is near zero for 0.2 us to 0.45 us after en and then peaks at
+       three to four times its settled value, and bandgap_ref restarts at
+       every rise of alc_en.
+     - high
+     - bandgap_ref runs whenever en is high and has no alc_en port. The
+       peak after en is not yet mended (see the pending list).
+     - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
+       with 30 mismatch samples at every corner.
+   * - 23
+     - At ss_cold one of 30 mismatch samples never starts from the supply
+       ramp and is held in the state where only R2 carries current.
+     - high
+     - R2a is one unit longer than R2b, so in that state node A sits 5%
+       above node B and the amplifier raises the current until Q1
+       conducts. Every sample starts at every corner.
+     - Rows bandgap_start_ramp and bandgap_start_enable with 30 mismatch
+       samples at every corner.
 
 Crossings
 ---------
