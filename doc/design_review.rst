@@ -335,8 +335,11 @@ reference.
        three to four times its settled value, and bandgap_ref restarts at
        every rise of alc_en.
      - high
-     - bandgap_ref runs whenever en is high and has no alc_en port. The
-       peak after en is not yet mended (see the pending list).
+     - bandgap_ref runs whenever en is high and has no alc_en port. A
+       kick that a sense copy of the source current releases now starts
+       the cell within about 20 ns of en, but V_t still peaks at 1.9 to
+       2.6 times its settled value and stays within 5% only after 0.68 us
+       to 0.89 us. Both rows stand as out of reach (see the pending list).
      - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
        with 30 mismatch samples at every corner.
    * - 23

@@ -194,3 +194,13 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **Bandgap latched at high current with a larger tail.** A tail of a full branch current, mirrored from the source gates, held V_t near 850 mV at ss_cold. With the source gates low, the tail drew more than the W 1 mirror loads could deliver, both amplifier outputs fell to the tail node, and the source gates stayed low. The tail stays at half a branch current. A tail fed from a resistor removes that loop but leaves the zero-current state stable, because both inputs then sit at 0 V (record doc/records/bandgap_start_2_clamp.md).
 
 **Larger input pair slowed the settling.** The low-threshold pair at W 8 L 4 cut V_t's sigma at tt from 15.7 mV to 9.8 mV, but V_t took 2.7 us to settle within 5% after en. W 8 L 2 gives 11 mV and 0.6 us to 0.9 us. The sources and the pair now share the spread about equally.
+
+**Slower sources lost the amplifier's headroom at ss_cold.** With the sources at W 4 L 8 and 1.7 uA a branch, the source gates sat at 0.27 V at ss_cold and the tail of the low-threshold pair at 0.27 V as well, so Mim had no drain voltage left and V_t read 168 mV. The pair is now the standard-threshold nfet_01v8 at W 8 L 8, whose larger Vgs puts the tail near 0.18 V, and the sources are W 8 L 8. V_t at ss_cold then moves by less than 1 mV between 1.62 V and 1.8 V.
+
+**Standard-threshold pair held with only R2 conducting.** After the supply ramp at ss_cold, V_t settled at 42 mV. Nodes A and B sat near 0.4 V with only R2a and R2b conducting, below the threshold of the standard pair, so the amplifier was off, and the current-sensed kick had let go at about 30% of the final current. The node-A kick of the earlier cell now stays beside the new one as a backstop, and it pulls the source gates down until node A nears Vbe.
+
+**Kick delayed by a charged sense node.** The sense node of the current-sensed kick was left above vdd after en fell, and the threshold sink needed 180 ns to pull it down, so the kick fired late. Msxoff holds the sense node at vss while en is low.
+
+**Short bias copies moved vtn.** Mpc and Mpt at W 2 L 4 in place of W 4 L 8, to take capacitance off the source gates, raised vtn from 67 mV to 124 mV at tt and to 262 mV at ff_hot, because the short devices do not copy the long sources. They stay at L 8.
+
+**The node-A kick was too slow for the larger sources.** With four times the gate area on the source gates, the kick alone took 1.2 us to 1.6 us to bring V_t to 90% after en at tt and ss_cold, past the enable row. The current-sensed kick now starts the cell, and the node-A kick only backs it up (record doc/records/bandgap_start_4_sensed_kick.md).
