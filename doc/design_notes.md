@@ -204,3 +204,5 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **Short bias copies moved vtn.** Mpc and Mpt at W 2 L 4 in place of W 4 L 8, to take capacitance off the source gates, raised vtn from 67 mV to 124 mV at tt and to 262 mV at ff_hot, because the short devices do not copy the long sources. They stay at L 8.
 
 **The node-A kick was too slow for the larger sources.** With four times the gate area on the source gates, the kick alone took 1.2 us to 1.6 us to bring V_t to 90% after en at tt and ss_cold, past the enable row. The current-sensed kick now starts the cell, and the node-A kick only backs it up (record doc/records/bandgap_start_4_sensed_kick.md).
+
+**Longer mirror loads slowed the start.** In 30 samples at tt with one device group at a time given a mismatch weight near zero (its mult raised to 1e6, which scales only the mismatch term of the kit's models), the sources Mpa, Mpb and Mpo carry about half of V_t's variance, the mirror loads Mld and Mlo about 37%, the resistors about 9% and the input pair about 1%. Loads of W 4 L 16 in place of W 2 L 8 lowered the sigma from 3.1 mV to 2.7 mV at tt, but V_t took 1.03 us to 1.20 us to reach 90% after en at tt and ff_hot, past the enable row, so the loads stay at W 2 L 8.
