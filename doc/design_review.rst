@@ -331,6 +331,61 @@ reference.
      - Rows alc_power_tt (at most 2.0 mW at tt) and alc_power (at most
        2.6 mW at every corner); the alc bench prints the core current and
        the mission-mode power.
+   * - 21
+     - The loop throws away the start-up margin: the core fell below half
+       its full current 122 ns to 338 ns after en while the envelope was 2%
+       to 6% of A_reg, and osc_ok came up to 168 ns later than in the fixed
+       mode.
+     - high
+     - amp_control is held while en, alc_en or osc_ok is low: i_alc is
+       switched off and the integrator is tied to a replica preset, from
+       which it starts at release. No rate term or fast path remains.
+     - The alc bench's start-up and enable-to-osc_ok figures at every
+       corner, and the alc_en re-enable at ss_cold. With vtn held at ref
+       by bench sources, osc_ok comes 301, 482 and 282 ns after en at tt,
+       ss_cold and ff_hot, the core at arm is held until release, and the
+       overshoot is 15.2%, 2.0% and 33.3% (README, Amplitude control).
+   * - 22
+     - V_t is near zero for 0.2 us to 0.45 us after en and then peaks at
+       three to four times its settled value, and bandgap_ref restarts at
+       every rise of alc_en.
+     - high
+     - bandgap_ref runs whenever en is high and has no alc_en port. A
+       kick that a sense copy of the source current releases now starts
+       the cell within about 20 ns of en, but V_t still peaks at 1.9 to
+       2.6 times its settled value and stays within 5% only after 0.68 us
+       to 0.89 us. Both rows stand as out of reach (see the pending list).
+     - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
+       with 30 mismatch samples at every corner.
+   * - 23
+     - At ss_cold one of 30 mismatch samples never starts from the supply
+       ramp and is held in the state where only R2 carries current.
+     - high
+     - R2a is one unit longer than R2b, so in that state node A sits 5%
+       above node B and the amplifier raises the current until Q1
+       conducts. Every sample starts at every corner.
+     - Rows bandgap_start_ramp and bandgap_start_enable with 30 mismatch
+       samples at every corner.
+   * - 24
+     - Offsets use up the swing band: the half point of alc_transfer spread
+       from 212 to 282 mV in four samples, with 400 kOhm of degeneration
+       leaving a Gm of 1.6 to 2 uS.
+     - high
+     - No degeneration, 1 uA tails, lvt input devices of 32 um2, cascoded
+       one-to-one copies, and alc_transfer biased at the chip's pk and ref.
+     - Row alc_transfer_half with 30 mismatch samples at every corner. The
+       nominal half point is 262.0 mV at tt, but 15 samples at tt range
+       from 247.5 mV to 277.5 mV (read to 5 mV), so the row stands in
+       signoff/pending.
+   * - 25
+     - amp_control is not an integrator: its DC gain was about 15 and o sat
+       at vdd minus the V-to-I device's threshold, so the swing followed
+       the supply.
+     - high
+     - Cascodes on both sides of o for a DC gain near 3000 at tt, o and
+       the integrating capacitor referred to vss, and an NMOS V-to-I device
+       with a mirror.
+     - Rows alc_pushing, alc_step_error and alc_transfer_half.
    * - 26
      - Benches read settling as regulation. alc_step stepped the supply at
        900 ns while the envelope still fell from its 466 mV peak, and in
@@ -355,61 +410,6 @@ reference.
        tests/cases/alc_envelopes.tcl. The bias of alc_transfer at the
        chip's pk and ref levels belongs to that bench's redesign and is
        not covered here.
-   * - 21
-     - The loop throws away the start-up margin: the core fell below half
-       its full current 122 ns to 338 ns after en while the envelope was 2%
-       to 6% of A_reg, and osc_ok came up to 168 ns later than in the fixed
-       mode.
-     - high
-     - amp_control is held while en, alc_en or osc_ok is low: i_alc is
-       switched off and the integrator is tied to a replica preset, from
-       which it starts at release. No rate term or fast path remains.
-     - The alc bench's start-up and enable-to-osc_ok figures at every
-       corner, and the alc_en re-enable at ss_cold. With vtn held at ref
-       by bench sources, osc_ok comes 301, 482 and 282 ns after en at tt,
-       ss_cold and ff_hot, the core at arm is held until release, and the
-       overshoot is 15.2%, 2.0% and 33.3% (README, Amplitude control).
-   * - 24
-     - Offsets use up the swing band: the half point of alc_transfer spread
-       from 212 to 282 mV in four samples, with 400 kOhm of degeneration
-       leaving a Gm of 1.6 to 2 uS.
-     - high
-     - No degeneration, 1 uA tails, lvt input devices of 32 um2, cascoded
-       one-to-one copies, and alc_transfer biased at the chip's pk and ref.
-     - Row alc_transfer_half with 30 mismatch samples at every corner. The
-       nominal half point is 262.0 mV at tt, but 15 samples at tt range
-       from 247.5 mV to 277.5 mV (read to 5 mV), so the row stands in
-       signoff/pending.
-   * - 25
-     - amp_control is not an integrator: its DC gain was about 15 and o sat
-       at vdd minus the V-to-I device's threshold, so the swing followed
-       the supply.
-     - high
-     - Cascodes on both sides of o for a DC gain near 3000 at tt, o and
-       the integrating capacitor referred to vss, and an NMOS V-to-I device
-       with a mirror.
-     - Rows alc_pushing, alc_step_error and alc_transfer_half.
-   * - 22
-     - V_t is near zero for 0.2 us to 0.45 us after en and then peaks at
-       three to four times its settled value, and bandgap_ref restarts at
-       every rise of alc_en.
-     - high
-     - bandgap_ref runs whenever en is high and has no alc_en port. A
-       kick that a sense copy of the source current releases now starts
-       the cell within about 20 ns of en, but V_t still peaks at 1.9 to
-       2.6 times its settled value and stays within 5% only after 0.68 us
-       to 0.89 us. Both rows stand as out of reach (see the pending list).
-     - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
-       with 30 mismatch samples at every corner.
-   * - 23
-     - At ss_cold one of 30 mismatch samples never starts from the supply
-       ramp and is held in the state where only R2 carries current.
-     - high
-     - R2a is one unit longer than R2b, so in that state node A sits 5%
-       above node B and the amplifier raises the current until Q1
-       conducts. Every sample starts at every corner.
-     - Rows bandgap_start_ramp and bandgap_start_enable with 30 mismatch
-       samples at every corner.
 
 Crossings
 ---------
