@@ -6,8 +6,10 @@ ascfbosc with the core at its floor current, held by amp_control's clamp
 .include $ROOT/spice/prescaler_div8.spice
 .include $ROOT/spice/ascfbosc.spice
 
-* start the resonator near 10% of its steady amplitude at tt, below the floor's swing at every corner
-.param fbar_kick = 7
+* Start the resonator near the floor's swing, which rises with the corner's
+* supply from about 0.40 of A_reg at ss_cold to 0.86 at ff_hot. The envelope
+* settles towards it with a time constant near 200 ns from either side.
+.param fbar_kick = {14.7 + 47 * (vdd - 1.62)}
 
 * supply, en and alc_en high, test_en low, each through 50 ohm
 vdd vdd 0 {vdd}
@@ -38,7 +40,7 @@ rover over_source xdut.pk 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 1.2u 0 10p
+tran 10p 0.7u 0 10p
 wrdata alc_floor.txt v(xin) v(xdut.vdd_core) v(xdut.pk) v(xdut.ref) i(v.xres.vmot)
 .endc
 .end

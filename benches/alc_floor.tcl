@@ -9,13 +9,15 @@ set end [lindex $times end]
 set span 100e-9
 set design [measure::spice_params [file join [file dirname [info script]] .. model alc_design.spice]]
 
-# Require growth from the initial condition and a settled envelope
-set motional [measure::envelope $times [measure::column $table i(v.xres.vmot)] 0 $end]
-if {[catch {measure::steady_amplitude $motional $span} amplitude]} {
-    puts "no steady oscillation at the floor: $amplitude"
+# Require a settled envelope by the drift rule of the regulation figures. The
+# run starts near the floor's swing, from above or below, and a resonator that
+# only rings down moves far more.
+set xin [measure::column $table v(xin)]
+set envelope [measure::envelope $times $xin 0 $end]
+if {[catch {measure::check_settled $envelope $end $span $span 0.0025} message]} {
+    puts "no steady oscillation at the floor: $message"
     exit 0
 }
-set xin [measure::column $table v(xin)]
 set frequency [measure::frequency $times $xin [expr {$end - $span}] $end]
 if {[catch {measure::check_range $frequency [measure::largest_step $times]} message]} {
     puts $message
@@ -23,8 +25,8 @@ if {[catch {measure::check_range $frequency [measure::largest_step $times]} mess
 }
 
 # Floor swing at xin, zero to peak, against A_reg
-set envelope [measure::envelope $times $xin [expr {$end - $span}] $end]
-set swing [measure::mean [lmap {time half} $envelope {set half}]]
+set last [measure::envelope $times $xin [expr {$end - $span}] $end]
+set swing [measure::mean [lmap {time half} $last {set half}]]
 measure::figure a_floor_mv [expr {$swing * 1e3}]
 measure::figure floor_over_reg [expr {$swing / [dict get $design alc_a_reg]}] %.4f
 

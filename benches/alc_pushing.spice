@@ -10,9 +10,17 @@ ascfbosc pushing with the amplitude control loop closed, two supplies on one tim
 .param vdd_low = 1.62
 .param vdd_high = 1.98
 
-* low-supply copy, en at 10 ns
+* Start both copies near regulation: the resonator near A_reg, which the loop
+* holds at either supply, and the loop released with its integrator near the
+* regulated level of each copy at ss_cold
+.param fbar_kick = 39.5
+.param pk_start = 0.55
+.param integrator_low = 0.678
+.param integrator_high = 0.695
+
+* low-supply copy
 vdd_l vdd_l 0 {vdd_low}
-ven_l en_source_l 0 pwl(0 0 10n 0 10.1n {vdd_low})
+ven_l en_source_l 0 {vdd_low}
 ren_l en_source_l en_l 50
 vtest_l test_source_l 0 0
 rtest_l test_source_l test_en_l 50
@@ -25,7 +33,7 @@ cdiv8_l div8_l 0 5f
 
 * high-supply copy
 vdd_h vdd_h 0 {vdd_high}
-ven_h en_source_h 0 pwl(0 0 10n 0 10.1n {vdd_high})
+ven_h en_source_h 0 {vdd_high}
 ren_h en_source_h en_h 50
 vtest_h test_source_h 0 0
 rtest_h test_source_h test_en_h 50
@@ -36,6 +44,13 @@ xres_h xin_h xout_h 0 fbar
 xload_h lo_h 0 mixer_load
 cdiv8_h div8_h 0 5f
 
+* Hold pk above osc_ok's threshold and the integrator at its start in the
+* operating point, so that the loop runs from the first step. Without them the
+* operating point holds the loop at its preset until osc_ok rises.
+.ic v(xdut_l.pk)={pk_start} v(xdut_h.pk)={pk_start}
+.ic v(xdut_l.xcontrol.c)={integrator_low} v(xdut_l.xcontrol.o)={integrator_low}
+.ic v(xdut_h.xcontrol.c)={integrator_high} v(xdut_h.xcontrol.o)={integrator_high}
+
 .options vntol=1e-9 abstol=1e-14
 .save v(xin_l) v(xin_h) i(v.xres_l.vmot) i(v.xres_h.vmot)
 
@@ -43,7 +58,7 @@ cdiv8_h div8_h 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 1.2u 0 10p
+tran 10p 0.8u 0 10p
 wrdata alc_pushing.txt v(xin_l) v(xin_h) i(v.xres_l.vmot) i(v.xres_h.vmot)
 .endc
 .end

@@ -8,15 +8,16 @@ set times [measure::column $table time]
 set end [lindex $times end]
 set span 200e-9
 
-# Frequency of each copy once its regulated envelope has settled
+# Frequency of each copy once its regulated envelope has settled. The copies
+# start near A_reg, so only the drift rule applies, not a settling time.
 foreach copy {l h} label {low high} {
     set xin [measure::column $table v(xin_$copy)]
-    set envelope [measure::envelope $times $xin 10e-9 $end]
-    if {[catch {measure::settled_regulation $envelope 10e-9 $end} regulated]} {
-        puts "no regulated oscillation at the $label supply: $regulated"
+    set envelope [measure::envelope $times $xin 0 $end]
+    if {[catch {measure::check_settled $envelope $end 100e-9 100e-9 0.0025} message]} {
+        puts "no regulated oscillation at the $label supply: $message"
         exit 0
     }
-    set swing($label) [lindex $regulated 0]
+    set swing($label) [measure::envelope_mean $envelope [expr {$end - 50e-9}] $end]
     measure::figure swing_${label}_mv [expr {$swing($label) * 1e3}]
     set frequency($label) [measure::frequency $times $xin [expr {$end - $span}] $end]
     if {[catch {measure::check_range $frequency($label) [measure::largest_step $times]} message]} {

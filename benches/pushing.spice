@@ -7,7 +7,9 @@ ascfbosc frequency pushing, two supplies on one time axis
 .include $ROOT/spice/ascfbosc.spice
 
 * Both copies share the integrator's steps, so its frequency warp cancels.
-.param fbar_kick = 22
+* Start both resonators near 88% of the corner's steady amplitude, which moves
+* by about 3% over the supply range, so that each still grows by more than 5%.
+.param fbar_kick = {50 + 70 * (vdd - 1.62)}
 .param vdd_low = 1.62
 .param vdd_high = 1.98
 
@@ -40,7 +42,7 @@ cdiv8_h div8_h 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 600n 0 10p
+tran 10p 500n 0 10p
 wrdata pushing.txt v(xin_l) v(xin_h) i(v.xres_l.vmot) i(v.xres_h.vmot)
 .endc
 .end

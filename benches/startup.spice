@@ -27,7 +27,7 @@ cdiv8 div8 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 800n 0 10p
+tran 10p 650n 0 10p
 wrdata startup.txt v(en) v(xin) v(lo) v(osc_ok) i(v.xres.vmot)
 .endc
 .end

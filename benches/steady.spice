@@ -6,8 +6,11 @@ ascfbosc steady state with every block running
 .include $ROOT/spice/prescaler_div8.spice
 .include $ROOT/spice/ascfbosc.spice
 
-* start the resonator near 30% of its steady amplitude at tt (about 2.8 mA of motional current)
-.param fbar_kick = 22
+* Start the resonator near 92% of its steady amplitude, so that it still grows
+* by more than 5% and settles within 300 ns. The steady motional current goes
+* from about 7.3 mA at ss_cold to 11.0 mA at ff_hot, and the kick follows the
+* corner's supply.
+.param fbar_kick = {52 + 74 * (vdd - 1.62)}
 
 * supply and control inputs through 50 ohm
 vdd vdd 0 {vdd}
@@ -29,7 +32,7 @@ cdiv8 div8 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 600n 0 10p
+tran 10p 400n 0 10p
 wrdata steady.txt v(xin) v(xout) i(vdd) i(v.xres.vmot)
 .endc
 .end

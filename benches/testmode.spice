@@ -6,16 +6,17 @@ ascfbosc test mode with the window counter in d_cosim
 .include $ROOT/spice/prescaler_div8.spice
 .include $ROOT/spice/ascfbosc.spice
 
-* start the resonator near 30% of its steady amplitude at tt (about 2.8 mA of motional current)
-.param fbar_kick = 22
+* Start the resonator near 92% of its steady amplitude, as the steady deck does,
+* so that the envelope has settled when the window opens at 302 ns
+.param fbar_kick = {52 + 74 * (vdd - 1.62)}
 
 * supply and control inputs through 50 ohm
 vdd vdd 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 50
 * Raise test_en 100 ns before the window, as a tester would, so that the
-* prescaler does not slow the first 400 ns of the run
-vtest test_source 0 pwl(0 0 400n 0 400.1n {vdd})
+* prescaler does not slow the first 200 ns of the run
+vtest test_source 0 pwl(0 0 200n 0 200.1n {vdd})
 rtest test_source test_en 50
 
 * IP with its resonator and loads
@@ -29,7 +30,7 @@ vref ref_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rref ref_source ref_clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_source rst_n 50
-vstart start_source 0 pwl(0 0 502n 0 502.1n {vdd} 512n {vdd} 512.1n 0)
+vstart start_source 0 pwl(0 0 302n 0 302.1n {vdd} 312n {vdd} 312.1n 0)
 rstart start_source start 50
 
 * counter in Icarus, with every bridge delay set
@@ -51,7 +52,7 @@ set wr_vecnames
 
 * stop once done is high; every count bit switches on the same edge
 stop when v(done) > 1.5
-tran 10p 760n 0 10p
+tran 10p 560n 0 10p
 wrdata testmode.txt v(xin) i(v.xres.vmot) v(start) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
 .endc
 .end

@@ -92,6 +92,54 @@ puts "missing run"
 file delete [file join $folder alc.txt]
 check "missing waveform stops the script" {[catch {run_alc $folder}]}
 
+# Write an alc_floor run to 700 ns: an xin envelope given by a script of t,
+# 170 uA in the core, pk at 0.8 V and ref at 0.08 V
+proc write_floor {path envelope} {
+    set pi 3.141592653589793
+    set channel [open $path w]
+    puts $channel " time  v(xin)  v(xdut.vdd_core)  v(xdut.pk)  v(xdut.ref)  i(v.xres.vmot)"
+    for {set index 0} {$index <= 70000} {incr index} {
+        set t [expr {$index * 10e-12}]
+        set phase [expr {sin(2 * $pi * 1.92e9 * $t)}]
+        set amplitude [apply [list {t} $envelope] $t]
+        puts $channel [format " %.8e  %.6f  %.9f  %.4f  %.4f  %.6e" $t \
+            [expr {0.6 + $amplitude * $phase}] [expr {1.8 - 170e-6 * (1 + 0.8 * $phase)}] \
+            0.8 0.08 [expr {1e-2 * $amplitude * $phase}]]
+    }
+    close $channel
+}
+
+proc run_floor {folder} {
+    global root
+    return [run_figures [file join $root benches alc_floor.tcl] $folder]
+}
+
+puts "floor: settling from above to 0.28 V"
+write_floor [file join $folder alc_floor.txt] [envelopes::shape floor_above]
+set figures [run_floor $folder]
+check "floor 0.28 V over A_reg, within the sampling of the peaks" {abs([dict get $figures floor_over_reg] - 0.28 / 0.47) < 0.003}
+check "170 uA in the core" {abs([dict get $figures icore_ua] - 170) < 0.5}
+check "pk - ref 720 mV" {abs([dict get $figures pk_ref_mv] - 720) < 0.1}
+
+puts "floor: settling from below to 0.28 V"
+write_floor [file join $folder alc_floor.txt] [envelopes::shape floor_below]
+set figures [run_floor $folder]
+check "floor read from below" {abs([dict get $figures floor_over_reg] - 0.28 / 0.47) < 0.003}
+
+puts "floor: still rising 1% in every 100 ns"
+write_floor [file join $folder alc_floor.txt] [envelopes::shape floor_drifting]
+set figures [run_floor $folder]
+check "no floor figure" {![dict exists $figures floor_over_reg]}
+
+puts "floor: ringing down"
+write_floor [file join $folder alc_floor.txt] [envelopes::shape floor_ringdown]
+set figures [run_floor $folder]
+check "no floor figure from a ring-down" {![dict exists $figures floor_over_reg]}
+
+puts "floor: missing run"
+file delete [file join $folder alc_floor.txt]
+check "missing waveform stops the floor script" {[catch {run_floor $folder}]}
+
 file delete -force $folder
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

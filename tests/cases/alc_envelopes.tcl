@@ -14,11 +14,26 @@ dict set envelopes::shapes drifting {expr {$t < 400e-9 ? 0.01 + 0.54 * max($t - 
 # under the drift limit
 dict set envelopes::shapes creeping {expr {$t < 400e-9 ? 0.01 + 0.54 * max($t - 100e-9, 0) / 300e-9 : 0.47 + 0.08 * exp(-($t - 400e-9) / 100e-9) - ($t > 800e-9 ? 0.0047 * ($t - 800e-9) / 1e-6 : 0)}}
 
+# at the floor: from 0.30 V down to 0.28 V with 100 ns
+dict set envelopes::shapes floor_above {expr {0.28 + 0.02 * exp(-$t / 100e-9)}}
+
+# the same from below, from 0.26 V
+dict set envelopes::shapes floor_below {expr {0.28 - 0.02 * exp(-$t / 100e-9)}}
+
+# still rising 1% of 0.28 V in every 100 ns at the end
+dict set envelopes::shapes floor_drifting {expr {0.26 + 0.0028 * $t / 100e-9}}
+
+# a resonator ringing down from 0.28 V with 150 ns
+dict set envelopes::shapes floor_ringdown {expr {0.28 * exp(-$t / 150e-9)}}
+
 # an oscillating envelope that never settles
 dict set envelopes::shapes wandering {expr {0.3 + 0.1 * sin(2 * 3.141592653589793 * $t / 30e-9)}}
 
 # settled at 0.47 V from 300 ns on
 dict set envelopes::shapes flat {expr {$t < 300e-9 ? 0.47 * $t / 300e-9 : 0.47}}
+
+# at 0.47 V from the start, as a copy started near A_reg
+dict set envelopes::shapes started {expr {0.47}}
 
 # settled at 0.46 V from 300 ns on
 dict set envelopes::shapes flat_low {expr {$t < 300e-9 ? 0.46 * $t / 300e-9 : 0.46}}

@@ -149,6 +149,21 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **Floor deck bound to the cells' ports.** alc_floor instantiated bandgap_ref and amp_control with their own port lists, which the loop's redesign changes (amp_control gains osc_ok, bandgap_ref loses alc_en). It now runs the IP itself, with alc_en high and test_en low, and holds pk at 0.8 V through 1 kOhm, so that amp_control rests on its clamp whatever its ports are. The detector's follower only charges pk and its sink draws a few microamperes, so pk stays near 0.8 V. At tt it reads 272.2 mV at xin (0.579 of A_reg) with the core at 162 uA (`signoff sim signoff/ascfbosc.toml alc_floor --corner tt`, 656 s of CPU on a busy machine). The envelope approaches the floor's swing with a time constant near 200 ns (266.2 mV at 0.8 us, 272.4 mV at 1.2 us), so the run keeps its 1.2 us, because a shorter one reads the floor low. alc_floor_gain still instantiates both cells, since its break at g needs the core on its own, and must take their new port lists when they land.
 
 **Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns. It now runs with a 1 ns maximum step, as the detector deck does, and the truncation error still shortens the steps where a node moves. At tt it reads 0.0048 uA, as before, in 8.9 s of user time for the whole `signoff sim` against 175 s for the deck at a 10 ps step, both on a busy machine.
+
+**Startup and steady could not share one run.** The steady rows could be read late in the startup run, but the specification's rows read startup.lo_pp_mv, startup.tau_ns, steady.swing_mv and steady.power_mw, signoff takes a figure only from the bench of its name, and it runs every bench's deck on its own. One deck for both would still run twice, so each deck was shortened instead.
+
+**Fixed-mode decks started far below steady state.** steady, testmode and pushing kicked the resonator to 30% of its steady amplitude (a kick of 22, 2.75 mA of motional current at tt), and the envelope needed about 500 ns to come within 0.1% of its final value, most of it in growth. Near steady state the envelope relaxes with a time constant near 100 ns at tt and at ss_cold alike. The kick now follows the corner's supply, as in the toggle deck: 52 + 74 (vdd - 1.62), about 92% of the steady amplitude, in steady and testmode, and 50 + 70 (vdd - 1.62) in pushing, because its low-supply copy runs about 3% smaller than the corner's own (8.84 mA at 1.62 V against 9.07 mA at 1.98 V at tt). Each envelope still grows by more than 5%, which the scripts ask of a live resonator. steady now ends at 400 ns, testmode raises test_en at 200 ns and opens its window at 302 ns, and pushing ends at 500 ns. At ss_cold the steady deck's envelope moved 0.17% between 200 ns and 300 ns and read 532.7 mV (`signoff sim signoff/ascfbosc.toml steady --corner ss_cold`).
+
+**Pushing read on a slow frequency drift.** Both copies' frequencies still rise by 10 to 20 ppm over several hundred nanoseconds after the amplitude has settled, and the difference between the copies moves with them. With the run cut to 450 ns the pushing deck read 32.0 ppm/V at tt against 30.6 ppm/V from the 600 ns deck, whose own reading moves from 29.8 to 30.6 ppm/V as the end of its 200 ns window goes from 450 ns to 600 ns. The run now ends at 500 ns and reads 31.7 ppm/V, about 1 ppm/V above the longer deck, which is the drift of the longer deck's own last 150 ns.
+
+**Test mode costs twice the steady deck per nanosecond.** testmode takes about 218 time points per simulated nanosecond at tt, against 113 in the steady deck, from the first nanosecond on and also with ref_clk held until 250 ns, so the cosimulated counter, not the clock's edges, sets the finer steps. It costs about 0.87 s of CPU per ns against 0.39 s for steady. Only its length was cut (730 ns to 530 ns).
+
+**Loop decks started from the preset.** With en high from the start, the operating point has no swing, so osc_ok is low and amp_control holds its integrator at the preset. A copy of the alc_reenable deck at tt, kicked to about A_reg and saving the integrator node c, released the loop 40 ns after the start with c at 0.649 V. The envelope rose to 0.62 V at 100 ns and was still falling 1.3% in 100 ns at 690 ns, when c had reached 0.777 V (`signoff sim signoff/ascfbosc.toml alc_reenable --corner tt`). The alc_pushing deck at ss_cold, started the same way, still moved 0.84% in 100 ns at 800 ns. The loop decks now hold pk at 0.55 V and the integrator's c and o at their regulated level by .ic, so that the operating point has osc_ok high and the loop released, and the kick starts the resonator near A_reg. The levels come from the ends of such runs: c is 0.765 V at tt, and 0.678 V at 1.62 V and 0.695 V at 1.98 V at ss_cold. They belong to this amp_control, so a change of the cell needs them read again, from a run of the deck that saves v(xdut.xcontrol.c). A stale level shows as a refused figure, never as a wrong one, because every loop deck reads its state by the drift rules.
+
+**The loop's final approach is slow.** Near regulation the error left to the integrator is a few millivolts, so c moves about 10 mV per microsecond. With c started 4 mV above its regulated level at ss_cold, the alc_reenable envelope started at 447 mV and still rose 0.38% in 100 ns at 0.5 us, so that run printed nothing (`signoff sim signoff/ascfbosc.toml alc_reenable --corner ss_cold`). c now starts at 0.678 V with a kick of 40, and alc_en falls at 0.6 us. The same deck then moved 0.1% in the 100 ns before the fall, at 0.975 of A_reg, and read a return within 5% of A_reg 0.884 us after alc_en rose, with a lowest swing of 0.790 of A_reg at 1.25 us. In alc_step at tt the twin moved 0.012% over the 150 ns before the step at 0.5 us, but the stepped copy still moved 0.29% in 100 ns at 1.0 us, so that run printed no static error. The run now ends at 1.1 us, 600 ns after the step, and reads a static error of 0.232% and an excursion of 2.805% (`signoff sim signoff/ascfbosc.toml alc_step --corner tt`).
+
+**Mission mode where no row needs every block.** With test_en high the prescaler raises the cost of each nanosecond by about a third (0.42 s of CPU per ns for the steady deck against 0.31 s for startup at tt). The step rows and the re-enable rows do not ask for every block running, so alc_step and alc_reenable now run with test_en low, as alc_pushing and alc_floor did.
+
 **Regular-threshold input pairs left no tail headroom.** The second design of amp_control took pfet_01v8 pairs without degeneration, whose source-gate voltage at 0.5 uA is near 1.1 V, so pair 1's common source sat at 1.41 V at tt with pk at 0.34 V, too close to a 1.62 V supply at ss_cold. lvt pairs put the two sources at 0.95 V and 0.73 V at tt.
 
 **A plain mirror output gave the integrator a gain of 70.** With uncascoded copies, the half point of alc_transfer moved 10 mV as o crossed the V-to-I device's range at tt (cell .dc with V_t at 262 mV), which is the finite-gain fault of the first design again. The copies and the PMOS mirror now have cascodes biased from s2 and pb, on the output and on the copy branch alike, and the gain from pk to o is about 2900 at tt, 3500 at ss_cold and 410 at ff_hot.
