@@ -9,7 +9,7 @@ ascfbosc with the core at its floor current, held by amp_control's clamp
 * Start the resonator near the floor's swing, which rises with the corner's
 * supply from about 0.40 of A_reg at ss_cold to 0.86 at ff_hot. The envelope
 * settles towards it with a time constant near 200 ns from either side.
-.param fbar_kick = {14.7 + 47 * (vdd - 1.62)}
+.param fbar_kick = {16.5 + 48 * (vdd - 1.62)}
 
 * supply, en and alc_en high, test_en low, each through 50 ohm
 vdd vdd 0 {vdd}

@@ -154,13 +154,32 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Fixed-mode decks started far below steady state.** steady, testmode and pushing kicked the resonator to 30% of its steady amplitude (a kick of 22, 2.75 mA of motional current at tt), and the envelope needed about 500 ns to come within 0.1% of its final value, most of it in growth. Near steady state the envelope relaxes with a time constant near 100 ns at tt and at ss_cold alike. The kick now follows the corner's supply, as in the toggle deck: 52 + 74 (vdd - 1.62), about 92% of the steady amplitude, in steady and testmode, and 50 + 70 (vdd - 1.62) in pushing, because its low-supply copy runs about 3% smaller than the corner's own (8.84 mA at 1.62 V against 9.07 mA at 1.98 V at tt). Each envelope still grows by more than 5%, which the scripts ask of a live resonator. steady now ends at 400 ns, testmode raises test_en at 200 ns and opens its window at 302 ns, and pushing ends at 500 ns. At ss_cold the steady deck's envelope moved 0.17% between 200 ns and 300 ns and read 532.7 mV (`signoff sim signoff/ascfbosc.toml steady --corner ss_cold`).
 
+**Shortened decks against the longer ones.** Each fixed-mode deck and alc_floor was run at tt in both versions, the longer from commit a8e5b58, with `signoff sim signoff/ascfbosc.toml BENCH --corner tt -j 1`, on the same cells and extracted core.
+
+| Bench | Figure | Longer deck | Shorter deck |
+|---|---|---|---|
+| startup (800 ns, 650 ns) | lo_pp_mv | 1197.76 | 1197.76 |
+| startup | detect_ns | 301.72 | 301.72 |
+| startup | tau_ns | 35.902 | 35.697 |
+| startup | ok_edges | 1 | 1 |
+| steady (600 ns, 400 ns) | swing_mv | 659.08 | 659.40 |
+| steady | power_mw | 2.7474 | 2.7478 |
+| pushing (600 ns, 500 ns) | ppm_per_v | 30.64 | 31.72 |
+| testmode (730 ns, 530 ns) | f_osc_ghz | 1.918689 | 1.918689 |
+| testmode | count_error | 0.626 | 0.374 |
+| alc_floor (1.2 us, 0.7 us) | floor_over_reg | 0.597 | 0.6016 |
+
+startup runs the same circuit from the same start, and its figures from the old run cut at 650 ns equal the new run's. tau_ns moves because the fit keeps the envelope below half its final value, and the final value at 650 ns is 1.8% below that at 800 ns. The count is 39 in the longer deck and 38 in the shorter, against 38.374 predicted in both, because the window now opens at another phase of div8. A count within one of the prediction is all that the row resolves. alc_floor's longer deck still rose 0.27% in its last 100 ns and so read its floor low, while the shorter one starts 3% above the floor at tt and still falls 0.16% in its last 100 ns, so it reads about 0.4% high, the side on which the row's maximum is safe. Its settled value, from the longer deck's time constant, is near 281.7 mV (0.599).
+
 **Pushing read on a slow frequency drift.** Both copies' frequencies still rise by 10 to 20 ppm over several hundred nanoseconds after the amplitude has settled, and the difference between the copies moves with them. With the run cut to 450 ns the pushing deck read 32.0 ppm/V at tt against 30.6 ppm/V from the 600 ns deck, whose own reading moves from 29.8 to 30.6 ppm/V as the end of its 200 ns window goes from 450 ns to 600 ns. The run now ends at 500 ns and reads 31.7 ppm/V, about 1 ppm/V above the longer deck, which is the drift of the longer deck's own last 150 ns.
 
-**Test mode costs twice the steady deck per nanosecond.** testmode takes about 218 time points per simulated nanosecond at tt, against 113 in the steady deck, from the first nanosecond on and also with ref_clk held until 250 ns, so the cosimulated counter, not the clock's edges, sets the finer steps. It costs about 0.87 s of CPU per ns against 0.39 s for steady. Only its length was cut (730 ns to 530 ns).
+**Test mode costs twice the steady deck per nanosecond.** testmode takes about 218 time points per simulated nanosecond at tt, against 113 in the steady deck, from the first nanosecond on and also in a run with ref_clk held low until 250 ns, so the clock's edges do not set the finer steps; the cosimulated counter and its bridges are the likely cause, which was not tried further. It costs about 0.87 s of CPU per ns against 0.39 s for steady. Only its length was cut (730 ns to 530 ns).
 
 **Loop decks started from the preset.** With en high from the start, the operating point has no swing, so osc_ok is low and amp_control holds its integrator at the preset. A copy of the alc_reenable deck at tt, kicked to about A_reg and saving the integrator node c, released the loop 40 ns after the start with c at 0.649 V. The envelope rose to 0.62 V at 100 ns and was still falling 1.3% in 100 ns at 690 ns, when c had reached 0.777 V (`signoff sim signoff/ascfbosc.toml alc_reenable --corner tt`). The alc_pushing deck at ss_cold, started the same way, still moved 0.84% in 100 ns at 800 ns. The loop decks now hold pk at 0.55 V and the integrator's c and o at their regulated level by .ic, so that the operating point has osc_ok high and the loop released, and the kick starts the resonator near A_reg. The levels come from the ends of such runs: c is 0.765 V at tt, and 0.678 V at 1.62 V and 0.695 V at 1.98 V at ss_cold. They belong to this amp_control, so a change of the cell needs them read again, from a run of the deck that saves v(xdut.xcontrol.c). A stale level shows as a refused figure, never as a wrong one, because every loop deck reads its state by the drift rules.
 
-**The loop's final approach is slow.** Near regulation the error left to the integrator is a few millivolts, so c moves about 10 mV per microsecond. With c started 4 mV above its regulated level at ss_cold, the alc_reenable envelope started at 447 mV and still rose 0.38% in 100 ns at 0.5 us, so that run printed nothing (`signoff sim signoff/ascfbosc.toml alc_reenable --corner ss_cold`). c now starts at 0.678 V with a kick of 40, and alc_en falls at 0.6 us. The same deck then moved 0.1% in the 100 ns before the fall, at 0.975 of A_reg, and read a return within 5% of A_reg 0.884 us after alc_en rose, with a lowest swing of 0.790 of A_reg at 1.25 us. In alc_step at tt the twin moved 0.012% over the 150 ns before the step at 0.5 us, but the stepped copy still moved 0.29% in 100 ns at 1.0 us, so that run printed no static error. The run now ends at 1.1 us, 600 ns after the step, and reads a static error of 0.232% and an excursion of 2.805% (`signoff sim signoff/ascfbosc.toml alc_step --corner tt`).
+**The loop's final approach is slow.** Near regulation the error left to the integrator is a few millivolts, so c moves about 10 mV per microsecond. With c started 4 mV above its regulated level at ss_cold, the alc_reenable envelope started at 447 mV and still rose 0.38% in 100 ns at 0.5 us, so that run printed nothing (`signoff sim signoff/ascfbosc.toml alc_reenable --corner ss_cold`). c now starts at 0.678 V with a kick of 40, and alc_en falls at 0.6 us. In alc_pushing the high-supply copy, started at 0.700 V, still moved 0.31% in 100 ns at 0.8 us; from 0.695 V it moves 0.16% and the deck reads 459.4 mV and 449.5 mV, 2.11% of A_reg apart, and 70.6 ppm/V (`signoff sim signoff/ascfbosc.toml alc_pushing --corner ss_cold`). The same deck then moved 0.1% in the 100 ns before the fall, at 0.975 of A_reg, and read a return within 5% of A_reg 0.884 us after alc_en rose, with a lowest swing of 0.790 of A_reg at 1.25 us. In alc_step at tt the twin moved 0.012% over the 150 ns before the step at 0.5 us, but the stepped copy still moved 0.29% in 100 ns at 1.0 us, so that run printed no static error. The run now ends at 1.1 us, 600 ns after the step, and reads a static error of 0.232% and an excursion of 2.805% (`signoff sim signoff/ascfbosc.toml alc_step --corner tt`).
+
+**Floor deck approached the floor from far below.** Kicked to about 10% of the steady amplitude, the alc_floor envelope at tt rose with a time constant near 220 ns and still moved 0.27% in its last 100 ns at 1.2 us, where it read 280.6 mV (0.597 of A_reg). The kick now follows the corner's supply to near the floor's swing, the run ends at 0.7 us, and the script asks for the drift rule of the regulation figures instead of growth, since the start may lie above or below the floor. A first kick of 14.7 + 47 (vdd - 1.62) started 10% below the floor at ss_cold, where the envelope still moved 0.40% in 100 ns at 0.7 us and the deck printed nothing, while tt read 281.5 mV (0.599 of A_reg) and ff_hot 405.8 mV (0.8635), each moving under 0.1% in its last 100 ns (`signoff sim signoff/ascfbosc.toml alc_floor --corner ss_cold`, and tt, ff_hot). The kick is now 16.5 + 48 (vdd - 1.62), at or up to 5% above the floor at the three corners, and ss_cold reads 190.2 mV (0.4047 of A_reg), moving 0.01% in its last 100 ns. A floor that moves by more than about 7% needs the kick set again.
 
 **Mission mode where no row needs every block.** With test_en high the prescaler raises the cost of each nanosecond by about a third (0.42 s of CPU per ns for the steady deck against 0.31 s for startup at tt). The step rows and the re-enable rows do not ask for every block running, so alc_step and alc_reenable now run with test_en low, as alc_pushing and alc_floor did.
 
