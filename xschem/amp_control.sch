@@ -75,28 +75,28 @@ C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {minimum size against the 1 MOhm pull-up} 860 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=Rh
 W=0.35
-L=1000
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 30 0 1 {name=l14 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {1 MOhm pull-up on hold: 1.8 uA, drawn only while released} 1260 -70 0 0 0.2 0.2 {}
+T {300 kOhm pull-up on hold, 6 uA while released: with Rd it lifts hold to 0.77 of vdd at once, which turns Msw off} 1260 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=Rd
 W=0.35
-L=350
+L=1000
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l16 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 250 0 1 {name=l17 sig_type=std_logic lab=hd}
 C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {350 kOhm and Cd: the pairs start about 130 ns after release at tt, once V_t has come down from its start-up peak} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 220 0 0 {name=Cd model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {1 MOhm and Cd: the pairs start about 130 ns after release at tt, once V_t has come down from its start-up peak} 60 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 220 0 0 {name=Cd model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 1 {name=l19 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 400 250 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {0.8 pF} 460 150 0 0 0.2 0.2 {}
+T {0.28 pF} 460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 220 0 0 {name=Mts
 W=4
 L=0.15
@@ -402,9 +402,9 @@ C {lab_pin.sym} 1220 1130 0 1 {name=l87 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1220 1100 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {preset: c follows vp while held} 1260 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Mpr
-W=32
+W=64
 L=2
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -419,11 +419,11 @@ C {lab_pin.sym} 20 1290 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l90 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1350 0 1 {name=l91 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 1320 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {replica feed, eight fingers (8 uA at tt)} 60 1250 0 0 0.2 0.2 {}
+T {replica feed, sixteen fingers (16 uA at tt), so that vp settles on Ci within about 50 ns} 60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1320 0 0 {name=Mvr
-W=2
+W=4
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,24 +438,24 @@ C {lab_pin.sym} 420 1290 0 1 {name=l93 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 380 1320 0 0 {name=l94 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 420 1350 0 1 {name=l95 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 420 1320 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {half of Mvi, and Rr twice Rv: vp is the o at which Mvi carries twice the replica current} 460 1250 0 0 0.2 0.2 {}
+T {replica of Mvi, and Rr of Rv: vp is the o at which Mvi carries the replica current} 460 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1320 0 0 {name=Rr
 W=0.35
-L=75
+L=37.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 1290 0 1 {name=l97 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 800 1350 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1320 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {75 kOhm} 860 1250 0 0 0.2 0.2 {}
+T {37.5 kOhm} 860 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1320 0 0 {name=Rc
 W=0.35
-L=144
+L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 1290 0 1 {name=l100 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1200 1350 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 1320 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {144 kOhm takes vp / Rc, about 5 uA, from the replica: vp / Rc barely moves over the corners, so the preset leaves the core near 290 uA at every corner} 1260 1250 0 0 0.2 0.2 {}
+T {72 kOhm takes vp / Rc, about 11 uA, from the replica: vp / Rc barely moves over the corners, so the preset leaves the core near 280 uA at every corner} 1260 1250 0 0 0.2 0.2 {}
