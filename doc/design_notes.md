@@ -167,7 +167,9 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Offset still wider than the band.** In 15 mismatch samples at tt, alc_transfer's half point ranged from 247.5 mV to 277.5 mV, a sigma near 9 mV against the 262 mV design value, so three samples fall outside 249 mV to 275 mV (`signoff sim signoff/ascfbosc.toml alc_transfer --corner tt -j 1`, a deck whose half point was then read to 5 mV only). Without degeneration the offset comes from the threshold mismatch of the four input devices and of the weak-inversion copies, each of whose sigma reaches the input about twice. Larger input devices and copies in stronger inversion with longer channels are the next step; the input devices load pk and ref, whose filters sit near 15 ns.
 
-**A preset as a share of the sink was wrong at both ends.** The regulated core current stays near 290 uA at every corner while the sink runs from 17 uA (ss_cold) to 37 uA (ff_hot), so i_alc must be the sink less about 10 uA (record doc/records/alc_4_replica_preset.md). The replica is now fed eight fingers, and Rc (144 kOhm) draws vp / Rc, about 5 uA, from it. vp falls with the threshold at ff_hot where Rc falls with the resistor corner, so vp / Rc moves little. In the cell alone (bias_cgm, the core without its resonator and amp_control, released with pk - ref at V_t) the preset puts the core at 275 uA at tt, 293 uA at ss_cold and 284 uA at ff_hot.
+**A preset as a share of the sink was wrong at both ends.** The regulated core current stays near 290 uA at every corner while the sink runs from 17 uA (ss_cold) to 37 uA (ff_hot), so i_alc must be the sink less about 10 uA (record doc/records/alc_4_replica_preset.md). The replica is now fed sixteen fingers, and Rc (72 kOhm) draws vp / Rc, about 11 uA, from it. vp falls with the threshold at ff_hot where Rc falls with the resistor corner, so vp / Rc moves little. In the cell alone (bias_cgm, the core without its resonator and amp_control, released with pk - ref at V_t) the preset puts the core at 275 uA at tt, 293 uA at ss_cold and 284 uA at ff_hot. In the whole IP it gives about 270 uA at tt, 255 uA at ff_hot and 340 uA at ss_cold (record doc/records/alc_5_tracking_preset.md), so ss_cold wants a little more i_alc.
+
+**The preset had not settled on Ci at release.** With eight replica fingers and Rc at 144 kOhm, vp charges 1.6 pF through about 144 kOhm until the replica conducts, and 300 ns after en c sat at 0.686 V against 0.775 V settled at tt. The core then fell only to about 370 uA after release and the envelope overshot by 15% (`signoff sim signoff/ascfbosc.toml alc --corner tt` at commit 722379c). The replica now runs at twice the current with half the resistances, and c is within 6 mV of vp at release.
 
 **A mirror-loaded transconductor of lvt devices gave a DC gain near 40.** To bring amp_control from 40 MOSFETs to 20, the folded and cascoded output (ten devices) gave way to an NMOS mirror on the pairs' own drains. With lvt pairs at L 2 and lvt loads the gain from pk to o read 36 at tt, set by the output conductance of M1v (102 nS) and Mx (107 nS). Standard-threshold pairs (pair 1 at L 4) and standard-threshold loads at L 8 raise it to about 170, and y then sits near the o of the operating point, so alc_transfer's half point reads 261.8 mV, 261.8 mV and 261.9 mV at tt, ss_cold and ff_hot.
 
@@ -175,11 +177,13 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **The transconductor's sink pulled the preset down.** While held, pk - ref is far below V_t, and the transconductor's full current flowed from vp through the preset switch. c sat 40 mV to 120 mV under the replica's vp at release, and the core fell only to about 500 uA at tt and 430 uA at ss_cold instead of 290 uA (copies of the alc deck). Both tails now run through one switch, Mts, which is off while held.
 
-**V_t's start-up peak wound the integrator after release.** bandgap_ref's V_t reads 400 mV to 500 mV until about 440 ns after en at tt and ff_hot, while osc_ok rises at 312 ns and 275 ns. Released at osc_ok, the loop took the swing as too low and raised the core current for about 150 ns, and the envelope overshot by 16% to 33% at tt. Mts now follows hold through 350 kOhm and 0.8 pF, so the pairs start about 130 ns after release at tt and c stays at the preset until then. The delay grows at ss_cold, where V_t is already valid at osc_ok, because the PMOS threshold is a larger part of the lower supply.
+**V_t's start-up peak wound the integrator after release.** bandgap_ref's V_t reads 400 mV to 500 mV until about 440 ns after en at tt and ff_hot, while osc_ok rises at 311 ns and 275 ns. Released at osc_ok, the loop took the swing as too low and raised the core current for about 150 ns, and the envelope overshot by 16% to 33% at tt. Mts now follows hold through 1 MOhm and 0.28 pF, so the pairs start about 130 ns after release at tt and c stays at the preset until then. The delay grows at ss_cold, where V_t is already valid at osc_ok, because the PMOS threshold is a larger part of the lower supply. A first version hung the delay on hold with a 1 MOhm pull-up, so hold rose with a time constant near 1 us when the loop was held again and Msw stayed on. The pull-up is now 300 kOhm against Rd's 1 MOhm, which lifts hold to 0.77 of vdd at once.
+
+**A faster integrator rang.** With Ci at 1.0 pF and Rz at 61 kOhm for a faster integrator, the loop at tt swung from 0.81 to 1.07 of A_reg after the pairs started, following V_t's dip with too little damping (copy of the alc deck at tt). Ci stays at 1.6 pF with 38 kOhm.
 
 **start_hold reads the bias's fast-start pulse.** The alc bench divides the least core current before half of A_reg by the core current at arm, which is still falling from the fast-start pulse (1004 uA at arm at tt, 776 uA at 270 ns, 753 uA settled). i_alc is held at zero until osc_ok, which comes after the envelope passes half of A_reg at every corner, so the figure (0.763 at tt, 0.727 at ff_hot) is the fixed-mode decay itself. The cure lies in bias_cgm's pulse or in the row's reference current, outside amp_control.
 
-**V_t's settling sets the drift at 1.2 us.** At tt V_t dips to 239 mV near 600 ns, rises to 268 mV near 950 ns, and still falls 1.8 mV between 1.0 us and 1.2 us. The regulated envelope follows it (pk - ref is about 0.8 A - 120 mV), so its mean moves about 0.5% in the last 100 ns even with an ideal loop, against the 0.25% the alc bench allows before it prints regulation figures.
+**V_t's settling sets the drift at 1.2 us.** At tt V_t dips to about 239 mV near 600 ns, rises to about 268 mV near 950 ns, and its mean still moves by up to 1.5% between 1.0 us to 1.1 us and 1.1 us to 1.2 us (copies of the alc deck that also save vtp and vtn). The regulated envelope follows it (pk - ref is about 0.8 A - 120 mV), so its mean moves by more than the 0.25% in 100 ns that the alc bench allows before it prints regulation figures, however the loop is set. A flag from bandgap_ref that V_t is valid, or a faster settling V_t, is needed to meet the regulation rows at tt.
 
 ## Layout
 
