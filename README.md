@@ -44,7 +44,7 @@ The user guide, with integration notes, figures and curves, is doc/datasheet.md.
 | tspc_div2 | xschem/tspc_div2.sch | one TSPC toggle stage |
 | peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference, emptied while en is low |
 | comparator | xschem/comparator.sch | continuous-time comparator with hysteresis, output gated by en and arm |
-| amp_control | xschem/amp_control.sch | cascoded differential-difference transconductor on pk - ref against V_t into a proportional-integral network, NMOS V-to-I device and mirror whose output i_alc is drawn from the core mirror's input, clamped at the core's floor current; held at a preset with i_alc switched off until en, alc_en and osc_ok are high |
+| amp_control | xschem/amp_control.sch | differential-difference transconductor of two PMOS pairs on pk - ref against V_t with an NMOS mirror load, into a proportional-integral network, NMOS V-to-I device and mirror whose output i_alc is drawn from the core mirror's input, clamped at the core's floor current; held at a preset that tracks the sink less a corner-stable current, with i_alc switched off and the pairs off, until alc_en and osc_ok are high; 20 MOSFETs |
 | bandgap_ref | xschem/bandgap_ref.sch | current-mode bandgap on the kit's small PNP (24 to 1) with a start-up kick that the source current releases, giving V_t as the difference of two taps on matched poly resistors, the lower tap held near the detector's ref by a follower; on whenever en is high |
 | prescaler_div8 | spice/prescaler_div8.spice | squarer and three tspc_div2 |
 | ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks and an estimated 1 ohm strap on the core's supply, across which the benches read the core current |

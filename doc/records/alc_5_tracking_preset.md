@@ -17,3 +17,7 @@ Command: `signoff sim signoff/ascfbosc.toml alc --corner tt --out build/runs/h1_
 | core_ua | 293 | 238 | 283 | |
 
 At tt the preset holds the core at 265 uA to 277 uA from 400 ns, and the envelope peaks 3% above A_reg. Once the pairs start, the loop follows V_t, which dips to 239 mV near 600 ns and rises to 268 mV near 950 ns, so the envelope falls to 0.84 of A_reg and is still rising at 1.2 us. At ff_hot the envelope reaches 555 mV before the core current can fall, because osc_ok rises 275 ns after en with the envelope already at A_reg (the detector lags a fast-growing envelope by about 40 ns). At ss_cold the preset leaves the core near 340 uA against about 300 uA regulated, the pairs start only near 880 ns, and V_t rises to about 300 mV between 800 ns and 900 ns, so the envelope is 12% high at 925 ns and still falling at 1.2 us. start_hold at tt and ff_hot is the decay of the bias's fast-start pulse after arm, since i_alc is zero until osc_ok.
+
+The supply row was run as `signoff sim signoff/ascfbosc.toml alc_pushing --corner ss_cold --out build/runs/h1_v13_pushing_ss -j 1` at the same commit. It prints nothing, because the 1.62 V copy's envelope still moves 7.3% in 100 ns at 1.2 us. Read from the waveform in 50 ns windows, the 1.62 V copy falls from 524 mV at 900 ns to 462 mV at 1.15 us, and the 1.98 V copy rises from 370 mV at 850 ns to 445 mV.
+
+alc_transfer, rebuilt as operating points of one copy of the cells, was run as `signoff sim signoff/ascfbosc.toml alc_transfer --corner tt,ss_cold,ff_hot --samples 30 --out build/runs/h1_v13_xfer -j 1` at the same commit, in 104 s for all 93 runs. The half point reads 261.8, 261.8 and 261.9 mV at nominal and 255.0 mV to 267.6 mV over the 90 samples (sigma 2.5 mV to 2.6 mV), against 249 mV to 275 mV. The floor reads 0.222, 0.238 and 0.214 of full current and the core with alc_en low differs from alc_en high by at most 0.057%.
