@@ -44,7 +44,7 @@ The user guide, with integration notes, figures and curves, is doc/datasheet.md.
 | tspc_div2 | xschem/tspc_div2.sch | one TSPC toggle stage |
 | peak_detector | xschem/peak_detector.sch | follower peak detector with a replica reference, emptied while en is low |
 | comparator | xschem/comparator.sch | continuous-time comparator with hysteresis, output gated by en and arm |
-| amp_control | xschem/amp_control.sch | cascoded differential-difference transconductor on pk - ref against V_t into a proportional-integral network, NMOS V-to-I device and mirror whose output i_alc is drawn from the core mirror's input, clamped at the core's floor current; held at a preset with i_alc switched off until en, alc_en and osc_ok are high |
+| amp_control | xschem/amp_control.sch | differential-difference transconductor of two PMOS pairs on pk - ref against V_t with an NMOS mirror load, into a proportional-integral network, NMOS V-to-I device and mirror whose output i_alc is drawn from the core mirror's input, clamped at the core's floor current; held at a preset that tracks the sink less a corner-stable current, with i_alc switched off and the pairs off, until alc_en and osc_ok are high; 20 MOSFETs |
 | bandgap_ref | xschem/bandgap_ref.sch | current-mode bandgap on the kit's small PNP (24 to 1) with a start-up kick that the source current releases, giving V_t as the difference of two taps on matched poly resistors, the lower tap held near the detector's ref by a follower; on whenever en is high |
 | prescaler_div8 | spice/prescaler_div8.spice | squarer and three tspc_div2 |
 | ascfbosc | spice/ascfbosc.spice | the IP, with estimated wire loads between blocks and an estimated 1 ohm strap on the core's supply, across which the benches read the core current |
@@ -54,9 +54,9 @@ The co-design script model/codesign.tcl implements the total drain loading of Ot
 
 ## Amplitude control
 
-With alc_en high, amp_control compares the detector's reading pk - ref with the target V_t from bandgap_ref and draws its output current i_alc from the core mirror's input, so the core current is 30 times the difference of the ib_core sink and i_alc. The loop is held while en, alc_en or osc_ok is low. A series switch then takes i_alc off entirely, so the core runs at full current and every start-up figure of the fixed mode holds, and switches tie the integrator's two nodes to a preset. osc_ok is the release level, because only a real envelope lifts pk - ref past the comparator's threshold of about 140 mV after arm. On release the integrator starts from the preset, not from an end. The preset is the gate voltage of a replica of the V-to-I device and its resistor, fed four of the bias's fingers, which puts i_alc near 0.55 of the sink at tt (the core near 0.45 of its full current, between the regulated 0.36 at tt and 0.51 at ss_cold). A clamp of 4.0 of the sink's 5 units keeps the core at 0.21 to 0.24 of its full current or more.
+With alc_en high, amp_control compares the detector's reading pk - ref with the target V_t from bandgap_ref and draws its output current i_alc from the core mirror's input, so the core current is 30 times the difference of the ib_core sink and i_alc. The loop is held while alc_en or osc_ok is low, and osc_ok is low whenever en is. A series switch then takes i_alc off entirely, so the core runs at full current and every start-up figure of the fixed mode holds, and a switch ties the integrator's capacitor to a preset. osc_ok is the release level, because only a real envelope lifts pk - ref past the comparator's threshold after arm. The preset is the gate voltage vp of a replica of the V-to-I device and its resistor, fed sixteen bias fingers, less the current that a 72 kOhm resistor draws from vp. vp / Rc moves little over the corners, so the preset follows the sink less a corner-stable current of about 10 uA, as the regulated core current (about 290 uA at every corner) asks, rather than a share of the sink. Both input pairs sit behind one switch, which is off while held, so the transconductor neither loads the preset nor moves it. The switch follows hold through 1 MOhm and 0.28 pF, so the pairs start about 130 ns after release at tt, after bandgap_ref's V_t has come down from its start-up peak. A clamp of 4.0 of the sink's 5 units keeps the core at 0.21 to 0.24 of its full current or more.
 
-The loop's plant is a lag of about 120 ns: at the regulated point M1 still limits, and the amplitude follows the core current with a static gain dlnA/dlnI near 0.45 (Otis, section 7.3.2, proposes the loop; the lag is this design's own). amp_control is therefore proportional-integral. Its differential-difference transconductor has lvt PMOS pairs, pk against vtp and ref against vtn, with 1 uA tails and no degeneration, so its offset is set by the input devices rather than by a degenerated Gm. Its copies and mirror are cascoded on both sides of the output o, for a DC gain of about 2900 at tt, 3500 at ss_cold and 410 at ff_hot (cell .dc with o free). It drives 1.6 pF to vss through 38 kOhm, a zero at 2.6 MHz, and o drives an NMOS V-to-I device degenerated by 37.5 kOhm, whose current a PMOS mirror of 5 returns through the clamp. o is referred to vss and the gain is high, so neither vdd nor the V-to-I device's threshold sets the error at which the loop rests. A .dc with o held reads Gm as 11 uS and the V-to-I gain as 47 uA/V at tt, for a crossover near 1 MHz. There is no fast path and no rate term. The pairs are linear over about 40 mV of ref - vtn, so the cell needs vtn within 40 mV of ref.
+The loop's plant is a lag of about 120 ns: at the regulated point M1 still limits, and the amplitude follows the core current with a static gain dlnA/dlnI near 0.45 (Otis, section 7.3.2, proposes the loop; the lag is this design's own). amp_control is therefore proportional-integral. Its differential-difference transconductor has standard-threshold PMOS pairs, pk against vtp (W 16 L 4) and ref against vtn (W 16 L 2), with 1 uA tails and no degeneration, and an NMOS mirror load (W 2 L 8 twice) on the pairs' own drains, for a DC gain near 170 at every corner (cell .dc with o free). It drives 1.6 pF to vss through 38 kOhm, a zero at 2.6 MHz, and o drives an NMOS V-to-I device degenerated by 37.5 kOhm, whose current a PMOS mirror of 5 returns through the clamp. o is referred to vss, and the mirror load's diode sits near the o of the operating point, so neither vdd nor the V-to-I device's threshold sets the error at which the loop rests. A .dc of the cell with o brought out and held (outside CI, under the corner headers and the HSPICE mode that signoff uses) reads Gm as 8.1 uS and the V-to-I gain as 45 uA/V at tt (6.6 uS and 39 uA/V at ss_cold, 10.1 uS and 53 uA/V at ff_hot), for a crossover near 0.7 MHz. The cell has 20 MOSFETs. The pairs are linear over about 40 mV of ref - vtn, so the cell needs vtn within 40 mV of ref.
 
 model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction of full current whose worst-case return ratio, gm1 scaled by the EKV interpolation and the mismatch of the floor's two sinks, stays 10% above 1.5. A_reg is 15% above the swing that the floor alone gives at ff_hot, where the floor's current is highest, so the loop never rests on its clamp there. V_t's design value, 260 mV, lies midway between the detector's readings at A_reg at the three corners (254 mV at ss_cold, 266 mV at tt and 256 mV at ff_hot). V_t is the difference of two taps on a string of matched res_high_po units fed by a current-mode bandgap, and is nearly flat over the corners. The bandgap's branches carry about 1.8 uA each at tt into one small PNP (pnp_05v5_W0p68L0p68) on node A and 24 behind R1 on node B, so that R1 sees VT ln 24 and the amplifier's offset moves V_t less than with the earlier ratio of 8. The sources (W 8 L 8), the standard-threshold input pair (W 8 L 8) and the mirror loads (W 2 L 8, at the sources' current density) are sized for matching, and the pair's larger Vgs keeps its tail low enough at ss_cold for the amplifier's output to stay out of triode. At en a kick pulls the source gates down until a sense copy of the source current exceeds half of a resistor-fed threshold current, and a slower kick released by node A keeps the cell out of the state in which only R2a and R2b conduct. V_t then overshoots after en and settles in about 0.7 us to 0.9 us, so the rows bandgap_peak and bandgap_valid stand as out of reach in signoff/pending. A follower of the detector's replica type sets the lower tap vtn within 40 mV of the detector's ref, so amp_control's two input pairs sit near balance. bandgap_ref runs whenever en is high, so a change of alc_en does not restart it. The design values are in model/alc_design.spice. The cell currents in the table come from the alc_transfer and alc_target benches at tt, schematic cells, in the clean-clone CI run at commit f20e38e that the Results section names.
 
@@ -65,13 +65,13 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 | A_reg, xin zero to peak | 0.47 V |
 | floor | 0.20 of the full core current by design; alc_transfer reads 0.22 at tt, 0.24 at ss_cold and 0.21 at ff_hot |
 | V_t at tt | 270 mV |
-| amp_control current, released, at zero pk - ref and on the clamp | 7.9 uA and 20.4 uA at tt (5.2 and 13.5 at ss_cold, 11.7 and 29.2 at ff_hot) |
-| amp_control current, held | 14.8 uA at tt (9.3 at ss_cold, 22.1 at ff_hot) |
-| preset | i_alc near 0.55 of the sink at tt |
+| amp_control current, released, at zero pk - ref and on the clamp | 28.6 uA and 39.7 uA at tt (20.0 and 27.5 at ss_cold, 40.6 and 55.6 at ff_hot) |
+| amp_control current, held | 25.7 uA at tt (15.7 at ss_cold, 40.0 at ff_hot) |
+| preset | the sink less about 10 uA: the core at 274 uA at tt in the cell alone, 100 ns after release |
+| alc_transfer half point | 261.8 mV at tt, 261.8 mV at ss_cold, 261.9 mV at ff_hot; 255.0 mV to 267.6 mV in 30 mismatch samples at each corner (sigma 2.5 mV to 2.6 mV) |
 | bandgap_ref current | 5.3 uA at tt |
 | floor | 0.20 of the full core current |
 | V_t, design value | 260 mV |
-| amp_control current, at zero error | 13 uA at tt |
 | bandgap_ref current | 9.4 uA at tt, 7.8 uA at ss_cold, 11.2 uA at ff_hot |
 | V_t, nominal | 262.0 mV at tt, 256.2 mV at ss_cold, 262.9 mV at ff_hot |
 | vtn, nominal | 72.9 mV at tt, 32.0 mV at ss_cold, 182.0 mV at ff_hot |
@@ -79,22 +79,22 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 | V_t, worst sample against 260 mV | 3.0% at tt, 4.8% at ss_cold, 3.2% at ff_hot |
 | V_t after en, worst of 30 samples | peak 2.35, 1.91 and 2.62 times the settled value, within 5% after 679 ns, 891 ns and 690 ns (tt, ss_cold, ff_hot) |
 
-The bandgap_ref figures come from the schematic, outside CI. The current, V_t and vtn at nominal come from an operating point of the cell alone with en high, under the corner headers and the HSPICE mode that signoff uses, because the sampled runs print no nominal value. The sigma and the worst sample come from `signoff sim signoff/ascfbosc.toml alc_target --corner tt --samples 30 -j 2` (and ss_cold, ff_hot), and the figures after en from `signoff sim signoff/ascfbosc.toml bandgap_start --corner tt --samples 30 -j 2` (and ss_cold, ff_hot). The detector's readings come from `signoff sim signoff/ascfbosc.toml alc_target_detector --corner tt` (and ss_cold, ff_hot). The CI run below predates them.
+The amp_control currents and the half point come from `signoff sim signoff/ascfbosc.toml alc_transfer --corner tt,ss_cold,ff_hot --samples 30 -j 1` at commit ae8cf0e, outside CI. The preset's core current comes from a transient of bias_cgm, the core without its resonator and amp_control, released with pk - ref at V_t, under the same corner headers. The bandgap_ref figures come from the schematic, outside CI. The current, V_t and vtn at nominal come from an operating point of the cell alone with en high, under the corner headers and the HSPICE mode that signoff uses, because the sampled runs print no nominal value. The sigma and the worst sample come from `signoff sim signoff/ascfbosc.toml alc_target --corner tt --samples 30 -j 2` (and ss_cold, ff_hot), and the figures after en from `signoff sim signoff/ascfbosc.toml bandgap_start --corner tt --samples 30 -j 2` (and ss_cold, ff_hot). The detector's readings come from `signoff sim signoff/ascfbosc.toml alc_target_detector --corner tt` (and ss_cold, ff_hot). The CI run below predates them.
 
-The whole-IP figures below come from a copy of the alc deck in which bench sources through 10 kOhm hold vtn at the corner's ref and vtp 262 mV above it, because the bandgap_ref of this branch still gives vtn near 200 mV and peaks after en; with it, pair 2 is tilted past its range and the loop rests on its clamp (0.43 of A_reg at ss_cold). Each corner ran as `signoff sim build/probe/probe.toml alc_probe_vt --corner CORNER --at vtn_ideal=REF -j 1`, a scratch configuration under build/ that is not in git, and the figures are read as the alc bench reads them.
+The whole-IP figures below come from the alc deck itself, with bandgap_ref's own V_t, as `signoff sim signoff/ascfbosc.toml alc --corner CORNER -j 1` at commit ae8cf0e (record doc/records/alc_5_tracking_preset.md). The bench prints no regulation figure at any corner, because the envelope still moves at 1.2 us, so the envelope rows are read from the same runs' waveforms in 10 ns windows.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| enable to osc_ok (ns) | 301 | 482 | 282 | at most 550 |
-| overshoot (%) | 15.2 | 2.0 | 33.3 | at most 15 |
-| settle (us) | 0.79 | 1.11 | 0.86 | at most 1.0 |
-| ripple, last 200 ns (%) | 1.29 | 20.8 | 1.29 | at most 2 |
-| swing over A_reg | 0.984 | 0.939 | 1.012 | 0.9 to 1.1 |
-| lo, smaller of osc_ok + 20 ns and end (mV) | 1134 | 998 | 1272 | at least 600 |
-| power (mW) | 1.84 | 1.45 | 2.44 | 2.0 at tt, 2.6 |
-| core current (uA) | 275 | 298 | 292 | |
+| enable to osc_ok (ns) | 311 | 482 | 275 | at most 550 |
+| start-up hold | 0.763 | 0.911 | 0.726 | at least 0.8 |
+| envelope's mean, change in the last 100 ns (%) | 5.16 | 7.29 | 1.85 | under 0.25 for a figure |
+| envelope peak (mV) | 485 | 525 | 555 | |
+| envelope, 1.15 us to 1.2 us (mV) | 459 | 457 | 456 | A_reg 470 |
+| lo, smaller of osc_ok + 20 ns and end (mV) | 1133 | 1009 | 1262 | at least 600 |
+| power (mW) | 1.92 | 1.40 | 2.50 | 2.0 at tt, 2.6 |
+| core current (uA) | 293 | 238 | 283 | |
 
-The preset's share of the sink falls from ss_cold to ff_hot while the regulated share rises (0.41, 0.63 and 0.72 of the sink), so the envelope overshoots at ff_hot and, at ss_cold, the core starts near its floor, the envelope dips to about 0.75 of A_reg and is still rising at the end of the run, which is what the ripple and settle figures read there.
+Three causes outside amp_control set what remains. V_t overshoots to 400 mV to 500 mV until about 440 ns after en, dips about 9% near 600 ns and still moves 1.5% between 1.0 us and 1.2 us at tt, and the loop follows it once the pairs start. osc_ok rises with the envelope already at A_reg at ff_hot, because the detector lags a growing envelope by about 40 ns, so the envelope peaks at 1.18 of A_reg before the core current falls. The start-up hold divides by the core current at arm, which still falls from the bias's fast-start pulse, and i_alc is zero until osc_ok at every corner.
 
 ## Results
 
@@ -228,7 +228,7 @@ Each bench is one single-threaded ngspice run (or one command) for each corner a
 | alc_floor | alc_floor | 466 s | 441 s | 458 s |
 | model | model_startup, model_tau, phase_noise, freq_spread | 456 s | 267 s | 426 s |
 | powerdown | powerdown | 190 s | 205 s | 200 s |
-| alc_transfer | alc_transfer, alc_transfer_floor, alc_transfer_off, alc_transfer_half | 94 s | 191 s | 52 s |
+| alc_transfer | alc_transfer, alc_transfer_floor, alc_transfer_off, alc_transfer_half | about 1 s a run (104 s for the three corners with 30 samples each, at ae8cf0e, outside CI) | | |
 | flow | flow_violations, flow_setup, flow_hold | 125 s | | |
 | alc_target | alc_target, alc_target_detector | 36 s | 35 s | 37 s |
 | codesign | codesign_gm, loopgain_gm | 17 s | 18 s | 19 s |
