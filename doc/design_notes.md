@@ -239,3 +239,19 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **The node-A kick was too slow for the larger sources.** With four times the gate area on the source gates, the kick alone took 1.2 us to 1.6 us to bring V_t to 90% after en at tt and ss_cold, past the enable row. The current-sensed kick now starts the cell, and the node-A kick only backs it up (record doc/records/bandgap_start_4_sensed_kick.md).
 
 **Longer mirror loads slowed the start.** In 30 samples at tt with one device group at a time given a mismatch weight near zero (its mult raised to 1e6, which scales only the mismatch term of the kit's models), the sources Mpa, Mpb and Mpo carry about half of V_t's variance, the mirror loads Mld and Mlo about 37%, the resistors about 9% and the input pair about 1%. Loads of W 4 L 16 in place of W 2 L 8 lowered the sigma from 3.1 mV to 2.7 mV at tt, but V_t took 1.03 us to 1.20 us to reach 90% after en at tt and ff_hot, past the enable row, so the loads stay at W 2 L 8.
+
+**Amplifier blind and starved after the kick.** With attempt 4's cell, nodes A and B needed 150 ns to 250 ns to charge to Vbe after the kick, dl sat near 1.3 V with no current in Mld, and the tail mirrored from the source gates had no current until vg reached the sources' band, so nothing stopped vg once the kick had pushed it there (copy of the cell in a 3 us enable transient at each corner). Followers on the kick node preset nodes A and B, Msw ties dl to vg while the kick is on, and the tail is fed from Rs (record doc/records/bandgap_start_5_presets.md).
+
+**Backstop kick at L 20 stopped the operating point.** With Mks at W 0.42 L 20, the transient operating point of the supply-ramp deck at ss_cold failed at vdd 0 with a time step too small at Q1, in every sample (`signoff sim signoff/ascfbosc.toml bandgap_start --corner ss_cold --samples 30`). The same runs pass with Mks at L 8, which is still weak enough to add nothing to the peak.
+
+**Reference on onb drew 9 uA with en low.** With Rs from vdd into Msd, and Msd, Mtl and Msr all on onb, ns sat at vdd while en was low, and Msr conducted from onb into the sense node that its reset switch held at vss. alc_target read 9.0 uA for the powered-down copy at tt (`signoff sim signoff/ascfbosc.toml bandgap_start alc_target --corner tt,ss_cold,ff_hot --samples 30`). Msr's source is on vss, where ns at vdd makes it hold the sense node at vss by itself, and the reset switch was removed.
+
+**Floating kick node fed the presets with en low.** Without a reset on the kick node, it floated near 0.7 V while en was low, and the followers put about 0.1 uA into nodes A and B (powered-down copy, 0.097 uA at tt and 0.109 uA at ss_cold, `signoff sim signoff/ascfbosc.toml bandgap_start alc_target --corner tt,ss_cold,ff_hot --samples 0`). Mnkoff holds the kick node at vss while en is low, and the copy draws 0.00005 uA at tt.
+
+**A half-width copy carried more than half.** Mpc at W 2 L 8 into an Rc of twice the length raised vc from 0.531 V to 0.634 V at tt (copy of the cell), so vtn rose by about 60 mV. The narrow copy does not carry half of the W 4 device's current. Rc is 960 um, which puts vtn at 64.5 mV, 29.5 mV and 171.5 mV against the detector's ref of 74.7 mV, 12.0 mV and 170.7 mV (`signoff sim signoff/ascfbosc.toml alc_target alc_target_detector --corner tt,ss_cold,ff_hot --samples 0`).
+
+**Small presets spread the start at ss_cold.** With the followers at W 0.42 L 1, bandgap_valid at ss_cold spread from 221 ns to 316 ns in 30 samples. With the mismatch weight of the followers and Msw set near zero it spread from 229 ns to 253 ns, while with that of Msr and Msd, Mps, the kick inverter or Mk, one group at a time, it still reached 314 ns to 317 ns (`signoff sim signoff/ascfbosc.toml bandgap_start --corner ss_cold --samples 30` on patched netlists). The followers' threshold mismatch tilts nodes A and B when the kick lets go. They are W 0.84 L 2.
+
+**V_t at ss_cold followed the tail current.** With tails of 4, 5 and 6 reference units, V_t read 256.3 mV, 257.7 mV and 260.9 mV at ss_cold while tt moved by 0.4 mV (copies of the cell under the benches, nominal), and the peak at ff_hot rose with the larger tails. The tail is 5.5 units.
+
+**Mismatch draws follow the netlist order.** Removing a reset switch that carries no current in operation changed V_t's sigma over the same 24 sample seeds at ss_cold from 2.80 mV to 3.58 mV, because ngspice draws the samples in instance order and every later device got another draw. Compare figures from different netlists as distributions, and keep the schematic's instance order when you reproduce a sampled run.
