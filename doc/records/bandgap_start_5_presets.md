@@ -29,7 +29,7 @@ Commands: `signoff sim signoff/ascfbosc.toml bandgap_start alc_target --corner t
 | supply current, nominal | 9.49 uA | 7.90 uA | 11.09 uA |
 | supply current with en low, nominal | 0.00005 uA | 0.00004 uA | 0.0025 uA |
 
-The waveforms of the worst samples show the sequence. At ss_cold (sample 4) the kick takes about 170 ns to bring vg into the band, V_t dips to -0.09 of its settled value while vg falls (through the gate-drain capacitance of Mpo), reaches 0.78 of it at 230 ns, peaks at 1.03 near 380 ns and stays within 5% from 295 ns. At ff_hot (sample 8) V_t reaches 1.076 at 132 ns and relaxes through 0.965 at 250 ns. Every sample starts from the 10 us supply ramp.
+The waveforms of the worst samples show the sequence. At ss_cold (sample 4) the kick takes about 170 ns to bring vg into the band, V_t dips to -0.09 of its settled value while vg falls, reaches 0.78 of it at 230 ns, peaks at 1.03 near 380 ns and stays within 5% from 295 ns. At ff_hot (sample 8) V_t reaches 1.076 at 132 ns and relaxes through 0.965 at 250 ns. Every sample starts from the 10 us supply ramp.
 
 Two trades remain. Mk's drive grows with (vdd - Vth) squared and is about three times stronger at ff_hot than at ss_cold, so a stronger kick overshoots at ff_hot (Mk L 8: 1.13 in the worst of 30 samples) and a weaker one slows ss_cold (Mk L 9 without Ca: 339 ns in the worst sample, from a 5% overshoot of the loop that Ca now damps). The small input pair carries about 20% to 35% of V_t's variance (operating points of 24 samples with its mismatch weight set near zero), so V_t's sigma rose from 3.4, 3.7 and 3.3 mV, and in an earlier step a pair of W 5 L 5 slowed ss_cold to 352 ns nominal. The change was kept, because it meets both start-up rows in all 90 samples with the enable and ramp rows met, and keeps alc_target within 5%, though above the aim of 4%.
 
