@@ -542,9 +542,9 @@ C {lab_pin.sym} 1180 1100 0 0 {name=l122 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1220 1130 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1100 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {kick off once Mps carries more than the threshold} 1260 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=Mk
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1100 0 0 {name=Mk
 W=0.42
-L=9
+L=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -553,14 +553,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 1070 0 1 {name=l125 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1580 1100 0 0 {name=l126 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1620 1130 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1100 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {pulls the source gates down, L 9 keeps the landing below 1.1 at ff_hot} 1660 1030 0 0 0.2 0.2 {}
+T {pulls the source gates down, lvt so its drive spreads less over the corners, L 11 for the landing at ff_hot} 1660 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1100 0 0 {name=Mpw
 W=0.42
 L=20
@@ -618,7 +618,7 @@ C {lab_pin.sym} 380 1320 0 0 {name=l138 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 420 1350 0 1 {name=l139 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 420 1320 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {weak backstop out of the state with only R2 conducting, where the pair is off} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1320 0 0 {name=Mfa
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1320 0 0 {name=Mfa
 W=0.84
 L=2
 nf=1
@@ -629,17 +629,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 1290 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1320 0 0 {name=l142 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 820 1350 0 1 {name=l143 sig_type=std_logic lab=na}
 C {lab_pin.sym} 820 1320 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {presets node A near Vbe while the kick is on, W 0.84 L 2 for matching with Mfb} 860 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=Mfb
+T {presets node A near Vbe while the kick is on, lvt so that the preset reaches Vbe at ss_cold} 860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1320 0 0 {name=Mfb
 W=0.84
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -648,14 +648,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 1290 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1320 0 0 {name=l146 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1220 1350 0 1 {name=l147 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 1320 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {presets node B near Vbe while the kick is on} 1260 1250 0 0 0.2 0.2 {}
+T {presets node B near Vbe while the kick is on, L 4 so that R1 does not lift node B far above Vbe at ff_hot} 1260 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1320 0 0 {name=Msw
 W=0.42
 L=0.15
@@ -698,3 +698,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=Ca model=cap_mim_m3_1 W=5 L=5
 C {lab_pin.sym} 0 1510 0 1 {name=l157 sig_type=std_logic lab=na}
 C {lab_pin.sym} 0 1570 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {slows node A a little below node B, damps the approach at ss_cold} 60 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1540 0 0 {name=Ct model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1510 0 1 {name=l159 sig_type=std_logic lab=vtp}
+C {lab_pin.sym} 400 1570 0 1 {name=l160 sig_type=std_logic lab=vtn}
+T {about 10 ns with Rt, smooths the short dip of vg below its settled value when the kick lets go} 460 1470 0 0 0.2 0.2 {}

@@ -255,3 +255,11 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 **V_t at ss_cold followed the tail current.** With tails of 4, 5 and 6 reference units, V_t read 256.3 mV, 257.7 mV and 260.9 mV at ss_cold while tt moved by 0.4 mV (copies of the cell under the benches, nominal), and the peak at ff_hot rose with the larger tails. The tail is 5.5 units.
 
 **Mismatch draws follow the netlist order.** Removing a reset switch that carries no current in operation changed V_t's sigma over the same 24 sample seeds at ss_cold from 2.80 mV to 3.58 mV, because ngspice draws the samples in instance order and every later device got another draw. Compare figures from different netlists as distributions, and keep the schematic's instance order when you reproduce a sampled run.
+
+**Kick landed vg below its settled value at ff_hot.** In attempt 5's cell Mk still pulled vg down at 5 mV/ns to 7 mV/ns while the sense node and the kick inverter switched, so vg fell 30 mV to 35 mV below its settled value and V_t peaked at 1.08 in the worst sample at ff_hot. A faster inverter cut the peak to 1.06 but left V_t 5% to 7% low for 150 ns, because node B, preset near 0.96 V against 0.63 V settled, then fell past its value. Mk is now a low-threshold device at L 11, the followers are low-threshold with Mfb at L 4, and a 60 fF capacitor across Rt filters the short peak (record doc/records/bandgap_start_6_output_filter.md).
+
+**A kick mirrored from Rs overshot.** Mk with its gate on ns and a switch to vss on the kick node would make the kick a multiple of Rs's current, which spreads about 1.7 times over the corners. ns sits at vdd while en is low, because Rs pulls it up and Msd's source is onb, so the mirror starts at full drive when en rises. With mirror ratios of 16 to 60, V_t peaked at 1.5 to 3.1 times its settled value at tt and ff_hot (copy of the bandgap_start deck, worst samples). Mk keeps its gate on the kick node.
+
+**vtn sink fed from ns.** Msk with its gate on ns, in place of the quarter-branch copy Mpt and the diode Mbd, would save two MOSFETs. At W 3.86 L 2, vtn rose to 104 mV at ss_cold against a ref of 12 mV, because at -40 C ns gives Msk too little drive to take Mpo's current at a few tens of millivolts. At W 6, vtn read 55 mV, 31 mV and 143 mV (tt, ss_cold, ff_hot), but the sink then came on differently during the start and V_t peaked at 1.10 to 1.14 at ff_hot (copies of the cell, nominal operating point and worst samples). Mpt and Mbd stay.
+
+**First enable after a long power-down peaks higher.** The en toggle of bandgap_start follows 4 us of operation with 2 us of en low, which leaves nbias, the gate of the vtn sink Msk, near 0.27 V when en rises. After a supply ramp with en held low, nbias sits near 0.09 V, Msk comes on late and vtn rides up to about 0.29 V while the kick runs. In a copy of the bandgap_start deck with a 1 us supply ramp and en low until 3 us, 30 samples at each corner under the corner headers that signoff writes, attempt 5's cell peaked at 1.18 at tt, 1.08 at ss_cold and 1.20 at ff_hot. Attempt 6's cell peaks at 1.04, 1.05 and 1.08, and its worst valid time is 312 ns at ss_cold (sample 16). A switch that held nbias at 0.27 V until en rose brought that sample back to 232 ns and attempt 5's worst ff_hot sample back to 1.08, so nbias is the cause. nbias needs a defined level while en is low, and bandgap_start needs an enable from a long power-down to see this state.
