@@ -81,11 +81,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=onb}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {holds vtn and vtp at vss while en is low} 1260 -70 0 0 0.2 0.2 {}
+T {lifts nbias while en is low, so that Msk holds vtn and vtp at vss and is fully on when en rises} 1260 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mpa
 W=8
 L=8
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1220 690 0 1 {name=l76 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 1220 660 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {follower of the detector replica type and current density, so vtn tracks ref} 1260 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=Msk
-W=3
+W=2.7
 L=2
 nf=1
 mult=1
@@ -341,7 +341,7 @@ C {lab_pin.sym} 1620 630 0 1 {name=l78 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 1580 660 0 0 {name=l79 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1620 690 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 660 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {six times Mbd, sinks the output copy and the follower, short and small so it is on within the start} 1660 590 0 0 0.2 0.2 {}
+T {sinks the output copy and the follower, W 2.7 puts vtn near ref with Mbd on onb, short and small so it is on within the start} 1660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=Mip
 W=3
 L=5
@@ -453,9 +453,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 850 0 1 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1580 880 0 0 {name=l103 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1620 910 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 910 0 1 {name=l104 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 1620 880 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {sink bias diode} 1660 810 0 0 0.2 0.2 {}
+T {sink bias diode, source on onb so that the lifted nbias draws nothing while en is low} 1660 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 880 0 0 {name=Rs
 W=0.35
 L=2000

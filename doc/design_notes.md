@@ -262,6 +262,6 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **vtn sink fed from ns.** Msk with its gate on ns, in place of the quarter-branch copy Mpt and the diode Mbd, would save two MOSFETs. At W 3.86 L 2, vtn rose to 104 mV at ss_cold against a ref of 12 mV, because at -40 C ns gives Msk too little drive to take Mpo's current at a few tens of millivolts. At W 6, vtn read 55 mV, 31 mV and 143 mV (tt, ss_cold, ff_hot), but the sink then came on differently during the start and V_t peaked at 1.10 to 1.14 at ff_hot (copies of the cell, nominal operating point and worst samples). Mpt and Mbd stay.
 
-**First enable after a long power-down peaks higher.** The en toggle of bandgap_start follows 4 us of operation with 2 us of en low, which leaves nbias, the gate of the vtn sink Msk, near 0.27 V when en rises. After a supply ramp with en held low, nbias sits near 0.09 V, Msk comes on late and vtn rides up to about 0.29 V while the kick runs. In a copy of the bandgap_start deck with a 1 us supply ramp and en low until 3 us, 30 samples at each corner under the corner headers that signoff writes, attempt 5's cell peaked at 1.18 at tt, 1.08 at ss_cold and 1.20 at ff_hot. Attempt 6's cell peaks at 1.04, 1.05 and 1.08, and its worst valid time is 312 ns at ss_cold (sample 16). A switch that held nbias at 0.27 V until en rose brought that sample back to 232 ns and attempt 5's worst ff_hot sample back to 1.08, so nbias is the cause. nbias needs a defined level while en is low, and bandgap_start needs an enable from a long power-down to see this state.
+**First enable after a long power-down peaked higher.** The en toggle of bandgap_start follows 4 us of operation with 2 us of en low, which leaves nbias, the gate of the vtn sink Msk, near 0.27 V when en rises. After a supply ramp with en held low, nbias sat near 0.09 V, Msk came on late and vtn rode up to about 0.29 V while the kick ran. In a copy of the bandgap_start deck with a 1 us supply ramp and en low until 3 us, 30 samples at each corner under the corner headers that signoff writes, attempt 5's cell peaked at 1.18 at tt, 1.08 at ss_cold and 1.20 at ff_hot. A switch that held nbias at 0.27 V until en rose brought its worst ff_hot sample back to 1.08, so nbias was the cause. Mvoff now lifts nbias while en is low, and Mbd's source is on onb, so nbias starts from one state after every power-down. In the same copy the cell of attempt 6 peaks at 1.004, 1.046 and 1.036 and is valid within 208 ns, 258 ns and 144 ns (tt, ss_cold, ff_hot). bandgap_start itself still enables only after the short toggle.
 
-**Backstop needed after the supply ramp.** Without Mpw, Mns and Mks, attempt 6's cell would have 27 MOSFETs, and its figures after en were unchanged in 30 samples at each corner. After the supply ramp, though, V_t sat at 14 mV to 19 mV in all 30 samples at ss_cold, and took up to 0.93 us to reach 90% at tt (copy of the bandgap_start deck with the cell's netlist edited, under the corner headers that signoff writes). The sensed kick alone does not bring the cell out of that state, so the backstop stays.
+**Backstop needed after the supply ramp.** Without Mpw, Mns and Mks, an earlier step of attempt 6 (before the change to nbias) would have 27 MOSFETs, and its figures after en were unchanged in 30 samples at each corner. After the supply ramp, though, V_t sat at 14 mV to 19 mV in all 30 samples at ss_cold, and took up to 0.93 us to reach 90% at tt (copy of the bandgap_start deck with the cell's netlist edited, under the corner headers that signoff writes). The sensed kick alone does not bring the cell out of that state, so the backstop stays.
