@@ -33,6 +33,10 @@ cdiv8 div8 0 5f
 vover over_source 0 0.8
 rover over_source xdut.pk 1k
 
+* Start the integrator high, so the clamp holds from the first point. Left to
+* the operating point, c starts near 0.23 V at ss_cold and slews for over 1 us.
+.ic v(xdut.xcontrol.c)=1.2 v(xdut.xcontrol.o)=1.2
+
 .options vntol=1e-9 abstol=1e-14
 .save v(xin) v(xdut.vdd_core) v(xdut.pk) v(xdut.ref) i(v.xres.vmot)
 

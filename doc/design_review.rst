@@ -351,12 +351,17 @@ reference.
        every rise of alc_en.
      - high
      - bandgap_ref runs whenever en is high and has no alc_en port. A
-       kick that a sense copy of the source current releases now starts
-       the cell within about 20 ns of en, but V_t still peaks at 1.9 to
-       2.6 times its settled value and stays within 5% only after 0.68 us
-       to 0.89 us. Both rows stand as out of reach (see the pending list).
+       kick that a sense copy of the source current releases starts the
+       cell, and while it runs two followers preset nodes A and B near Vbe
+       and a switch ties the mirror node to the source gates, so the
+       amplifier is near its operating point when the kick lets go
+       (records doc/records/bandgap_start_5_presets.md and
+       bandgap_start_6_output_filter.md).
      - Rows bandgap_peak (at most 1.1) and bandgap_valid (at most 300 ns),
-       with 30 mismatch samples at every corner.
+       with 30 mismatch samples at every corner: worst 1.004, 1.046 and
+       1.039, and 200 ns, 247 ns and 139 ns at tt, ss_cold and ff_hot
+       (`signoff sim signoff/ascfbosc.toml bandgap_start --corner
+       tt,ss_cold,ff_hot --samples 30 -j 2` at commit 7ab79f9).
    * - 23
      - At ss_cold one of 30 mismatch samples never starts from the supply
        ramp and is held in the state where only R2 carries current.
@@ -371,21 +376,26 @@ reference.
        from 212 to 282 mV in four samples, with 400 kOhm of degeneration
        leaving a Gm of 1.6 to 2 uS.
      - high
-     - No degeneration, 1 uA tails, lvt input devices of 32 um2, cascoded
-       one-to-one copies, and alc_transfer biased at the chip's pk and ref.
-     - Row alc_transfer_half with 30 mismatch samples at every corner. The
-       nominal half point is 262.0 mV at tt, but 15 samples at tt range
-       from 247.5 mV to 277.5 mV (read to 5 mV), so the row stands in
-       signoff/pending.
+     - No degeneration, 1 uA tails, standard-threshold PMOS pairs of 64
+       um2 (pk against vtp) and 32 um2 (ref against vtn) with an NMOS
+       mirror load, and alc_transfer biased at the chip's pk and ref.
+     - Row alc_transfer_half with 30 mismatch samples at every corner:
+       255.0 mV to 267.6 mV over the 90 samples against 249 mV to 275 mV
+       (`signoff sim signoff/ascfbosc.toml alc_transfer --corner
+       tt,ss_cold,ff_hot --samples 30 -j 1` at commit ae8cf0e). The deck
+       runs the cell alone from operating points and takes about one
+       second a sample.
    * - 25
      - amp_control is not an integrator: its DC gain was about 15 and o sat
        at vdd minus the V-to-I device's threshold, so the swing followed
        the supply.
      - high
-     - Cascodes on both sides of o for a DC gain near 3000 at tt, o and
-       the integrating capacitor referred to vss, and an NMOS V-to-I device
-       with a mirror.
-     - Rows alc_pushing, alc_step_error and alc_transfer_half.
+     - A DC gain near 170 at every corner from an NMOS mirror load, o and
+       the integrating capacitor referred to vss, an NMOS V-to-I device
+       with a mirror, and a preset that follows the sink less a
+       corner-stable current.
+     - Rows alc_supply_swing (alc_pushing at ss_cold), alc_step_error and
+       alc_transfer_half.
    * - 26
      - Benches read settling as regulation. alc_step stepped the supply at
        900 ns while the envelope still fell from its 466 mV peak, and in

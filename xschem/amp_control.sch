@@ -85,14 +85,14 @@ C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {300 kOhm pull-up on hold, 6 uA while released: with Rd it lifts hold to 0.77 of vdd at once, which turns Msw off} 1260 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=Rd
 W=0.35
-L=1000
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l16 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 250 0 1 {name=l17 sig_type=std_logic lab=hd}
 C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {1 MOhm and Cd: the pairs start about 130 ns after release at tt, once V_t has come down from its start-up peak} 60 150 0 0 0.2 0.2 {}
+T {about 46 kOhm with Cd: the pairs start about 15 ns after release, and their turn-on kick on V_t comes before the envelope peaks} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 220 0 0 {name=Cd model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 1 {name=l19 sig_type=std_logic lab=hd}
 C {lab_pin.sym} 400 250 0 1 {name=l20 sig_type=std_logic lab=vss}

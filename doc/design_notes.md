@@ -317,3 +317,7 @@ startup runs the same circuit from the same start, and its figures from the old 
 **First enable after a long power-down peaked higher.** The en toggle of bandgap_start follows 4 us of operation with 2 us of en low, which leaves nbias, the gate of the vtn sink Msk, near 0.27 V when en rises. After a supply ramp with en held low, nbias sat near 0.09 V, Msk came on late and vtn rode up to about 0.29 V while the kick ran. In a copy of the bandgap_start deck with a 1 us supply ramp and en low until 3 us, 30 samples at each corner under the corner headers that signoff writes, attempt 5's cell peaked at 1.18 at tt, 1.08 at ss_cold and 1.20 at ff_hot. A switch that held nbias at 0.27 V until en rose brought its worst ff_hot sample back to 1.08, so nbias was the cause. Mvoff now lifts nbias while en is low, and Mbd's source is on onb, so nbias starts from one state after every power-down. In the same copy the cell of attempt 6 peaks at 1.004, 1.046 and 1.036 and is valid within 208 ns, 258 ns and 144 ns (tt, ss_cold, ff_hot). bandgap_start itself still enables only after the short toggle.
 
 **Backstop needed after the supply ramp.** Without Mpw, Mns and Mks, an earlier step of attempt 6 (before the change to nbias) would have 27 MOSFETs, and its figures after en were unchanged in 30 samples at each corner. After the supply ramp, though, V_t sat at 14 mV to 19 mV in all 30 samples at ss_cold, and took up to 0.93 us to reach 90% at tt (copy of the bandgap_start deck with the cell's netlist edited, under the corner headers that signoff writes). The sensed kick alone does not bring the cell out of that state, so the backstop stays.
+
+**The pairs' switch kicks V_t, and a faster integrator rings.** With both new cells in the IP, the alc runs at commit 8e09a5d still print no regulation figure. Saving pk, ref, vtp, vtn and amp_control's nodes in a copy of the alc deck (`signoff sim` on a scratch configuration under build/, tt and ff_hot) shows why. When the switch in the pairs' tails closes, about 130 ns after release, the tail nodes rise by about 0.3 V and couple through the pairs' gate capacitance into vtp and vtn, whose source impedance in bandgap_ref is high. V_t jumps from 261 mV to 301 mV at tt (322 mV at ff_hot) and takes about 150 ns to return. The loop follows it, the integrator node c rises by 60 mV to 90 mV, and the core falls to 215 uA at tt. The integrator then returns at about 0.15 V/us, a loop time constant near 300 ns, so the envelope dips to 408 mV at 750 ns and is still rising at 1.25 us. A delay of 14 ns in place of 130 ns (Rd 50 kOhm) moves the kick to release and leaves the same dip at tt and a 21% overshoot at ff_hot, though at ss_cold the envelope then settles at 471 mV from about 850 ns. Doubling Gm/C (Ci 0.8 pF) with the zero kept near the plant's pole (Rz 144 kOhm) makes the loop ring with a period near 600 ns (379 mV to 489 mV at tt), because V_t moves with the pk pair's tail on every swing of the loop. Neither change was kept. The next step is to stop the pairs from moving V_t, with matched gate loads on vtp and vtn and a capacitor between them, or tails that stay on while the loop is held, and only then a faster integrator.
+
+**alc_floor read 1.43 at ss_cold.** In the shortened alc_floor deck, en is high from the first point and pk is held at 0.8 V, so amp_control is released at once. Its integrator node c took the operating point's 0.23 V at ss_cold and slewed at about 0.26 V/us, so the clamp was still far off when the 0.7 us run ended, and the core ran at 493 uA (a copy of the deck that saves osc_ok, hold and c). The deck now starts c and o at 1.2 V by .ic, and the clamp holds from the first point: 0.604, 0.406 and 0.869 at tt, ss_cold and ff_hot (`signoff sim signoff/ascfbosc.toml alc_floor --corner CORNER -j 1`).
