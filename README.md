@@ -76,7 +76,7 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 
 The amp_control currents and the half point come from `signoff sim signoff/ascfbosc.toml alc_transfer --corner tt,ss_cold,ff_hot --samples 30 -j 1` at commit ae8cf0e, outside CI. The preset's core current comes from a transient of bias_cgm, the core without its resonator and amp_control, released with pk - ref at V_t, under the same corner headers. The bandgap_ref figures come from the schematic, outside CI, at commit 7ab79f9 (record doc/records/bandgap_start_6_output_filter.md): the worst samples from `signoff sim signoff/ascfbosc.toml bandgap_start alc_target --corner tt,ss_cold,ff_hot --samples 30 -j 2`, the current and vtn from the same command with `--samples 0`, and the detector's ref from `signoff sim signoff/ascfbosc.toml alc_target_detector --corner tt,ss_cold,ff_hot`.
 
-The whole-IP figures below come from the alc deck itself, with bandgap_ref's own V_t, as `signoff sim signoff/ascfbosc.toml alc --corner CORNER -j 1` at the commit that brought this paragraph. The bench prints no regulation figure at any corner, because the envelope's mean still moves in its last 100 ns, so the envelope rows are read from a copy of the deck that also saves the loop's nodes, in 50 ns windows.
+The whole-IP figures below come from the alc deck itself, with bandgap_ref's own V_t, as `signoff sim signoff/ascfbosc.toml alc --corner CORNER -j 1` on the cells of commit 5ad2b7c. The bench prints no regulation figure at any corner, because the envelope's mean still moves in its last 100 ns, so the envelope rows are read from a copy of the deck that also saves the loop's nodes, in 50 ns windows.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -93,19 +93,19 @@ Two causes set what remains. When the switch in amp_control's tails closes, just
 
 ## Results
 
-The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit f20e38e on 2026-12-23, with an empty HOME and the machine otherwise idle. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The model rows come from the real-number model, whose parameters the model bench takes from block simulations of the same netlists at each corner. The logic and flow rows come from Icarus and the OpenROAD flow, which no transistor corner bears on, so they are printed once, at tt. The rows from "supply current with en low" on are the project's rows for the power-down repairs and the amplitude control mode (alc_en high), and every row above them is in the fixed mode. Three rows are missed and stand in signoff/pending: loopgain_gm and alc_ripple as out of reach after three recorded design attempts each (doc/records/), and alc_target_detector. phase_noise is a stretch row, printed as an estimate, and gates nothing. After this run, the row alc_floor_gain was given its mismatch samples at ss_cold and ff_hot as well as tt. That change was not part of the CI run. It was checked by `signoff sim signoff/ascfbosc.toml alc_floor_gain --corner ss_cold,tt,ff_hot --samples 30` on the same circuits, whose worst sample read 1.757 at ss_cold against at least 1.5.
+The table below is copied from build/signoff/ascfbosc/spec/table.md, written by `bash .ci/run` on a clean clone at commit 5ad2b7c on 2026-12-24, with an empty HOME and the machine otherwise idle. pierce_core is simulated from its extracted layout in every bench, and every other block from its schematic, with estimated wire loads between blocks, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff marks a row "on the schematic" while any block of its bench is a schematic. The estimated wire loads in spice/ascfbosc.spice stand for the routing between blocks and stay. The core's own wiring comes from its extraction, and its schematic carried no estimated load. The model rows come from the real-number model, whose parameters the model bench takes from block simulations of the same netlists at each corner. The logic and flow rows come from Icarus and the OpenROAD flow, which no transistor corner bears on, so they are printed once, at tt. The rows from "supply current with en low" on are the project's rows for the power-down repairs and the amplitude control mode (alc_en high), and every row above them is in the fixed mode. The rows that are missed or not measured stand in signoff/pending with their causes: loopgain_gm and alc_ripple as out of reach after three recorded design attempts each (doc/records/), the start-up hold, and every regulation row of the loop, which prints no figure while its envelope still drifts (section Amplitude control). phase_noise is a stretch row, printed as an estimate, and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1197.5 | mV | tt | 1197.5 | 1197.5 | met on the schematic |
-| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1036.3 | mV | ss_cold | 1036.3 | 1363.1 | met on the schematic |
-| envelope growth time constant, measured within 400 ns of enable | at most 250 | 35.974 | ns | ss_cold | 32.074 | 35.974 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts, typical corner | at least 600 | 1197.6 | mV | tt | 1197.6 | 1197.6 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after the detector asserts | at least 600 | 1036.7 | mV | ss_cold | 1036.7 | 1362.2 | met on the schematic |
+| envelope growth time constant, measured within 400 ns of enable | at most 250 | 36.071 | ns | ss_cold | 30.869 | 36.071 | met on the schematic |
 | small-signal loop gain gm1*RL*C1/C2 at the oscillation frequency | at least 3 | 4.4121 |  | ss_cold | 4.4121 | 5.0242 | met on the schematic |
 | small-signal loop gain in every mismatch sample, at every corner | at least 3 | 4.151 |  | ss_cold sample 4 | 4.151 | 5.0994 | met on the schematic |
-| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.51 | mV | ss_cold | 532.51 | 811.51 | met on the schematic |
-| whole-IP power with every block running | at most 3.5 | 2.6997 | mW | tt | 2.6997 | 2.6997 | met on the schematic |
-| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 56.338 | ppm/V | ss_cold | 30.632 | 56.338 | met on the schematic |
-| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.63 | counts | ss_cold | 0.617 | 0.63 | met on the schematic |
+| resonator-node swing, zero to peak, the smaller of the two nodes | at least 200 | 532.74 | mV | ss_cold | 532.74 | 811.22 | met on the schematic |
+| whole-IP power with every block running | at most 3.5 | 2.7635 | mW | tt | 2.7635 | 2.7635 | met on the schematic |
+| frequency pushing, magnitude, from 1.62 V to 1.98 V | at most 500 | 57.889 | ppm/V | ss_cold | 31.699 | 57.889 | met on the schematic |
+| window count against the count predicted from the transistor-level frequency, counter in d_cosim | at most 1 | 0.63 | counts | ss_cold | 0.374 | 0.63 | met on the schematic |
 | enable to core bias current within 10% of its settled value | at most 500 | 226.77 | ns | ss_cold | 191.32 | 226.77 | met on the schematic |
 | core bias current 1 us after a 10 us supply ramp, over its settled value | at least 0.9 | 1 |  | ff_hot | 1 | 1.0001 | met on the schematic |
 | peak magnitude over frequency of the constant-gm loop's positive-feedback gain | at most 0.7 | 0.64369 |  | ff_hot | 0.58172 | 0.64369 | met on the schematic |
@@ -119,34 +119,41 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.3191 | ns | tt | 1.3191 | 1.3191 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1034 | ns | tt | 0.1034 | 0.1034 | met |
+| frequency pushing with the loop closed, magnitude, from 1.62 V to 1.98 V | at most 500 |  | ppm/V |  |  |  | not measured |
+| regulated xin swing at 1.98 V against 1.62 V, magnitude, over A_reg | at most 2 |  | % |  |  |  | not measured |
+| static error of the regulated swing after a 100 mV supply step | at most 2 |  | % |  |  |  | not measured |
+| largest excursion of the regulated swing after a 100 mV supply step | at most 10 |  | % |  |  |  | not measured |
+| alc_en's return high after 200 ns low until the xin swing stays within 5% of A_reg | at most 1 |  | us |  |  |  | not measured |
+| lowest xin swing after alc_en's return high, over A_reg | at least 0.8 |  |  |  |  |  | not measured |
 | return ratio against gm1 over the co-design's critical gm | at most 5 | 28.195 | % | tt | 28.195 | 28.195 | missed on the schematic |
 | largest loop gain at any zero-phase frequency other than the resonator's, 0.2 GHz to 20 GHz | at most 0.5 | 0.27549 |  | ff_hot | 0.151 | 0.27549 | met on the schematic |
 | rising edges of osc_ok after enable | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.7779 | ns | ss_cold | 0.7779 | 0.7779 | met on the schematic |
-| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1047 | mV | ss_cold | 1047 | 1047 | met on the schematic |
+| osc_ok after arm, once en returns from 200 ns low during steady oscillation | at least 0 | 0.78323 | ns | ss_cold | 0.78323 | 0.78323 | met on the schematic |
+| LO swing at the mixer-like load, 20 ns after osc_ok returns from an en toggle | at least 600 | 1047.2 | mV | ss_cold | 1047.2 | 1047.2 | met on the schematic |
 | enable to 90% of the core current | at most 100 | 70.48 | ns | ss_cold | 27.61 | 70.48 | met on the schematic |
-| supply current with en low, test_en and alc_en high | at most 1 | 0.86562 | uA | ff_hot | 0.00042559 | 0.86562 | met on the schematic |
+| supply current with en low, test_en and alc_en high | at most 1 | 0.79427 | uA | ff_hot | 0.00039847 | 0.79427 | met on the schematic |
 | saturation margin of the detector's follower sinks at the floor current | at least 100 | 113.08 | mV | ss_cold | 113.08 | 113.08 | met on the schematic |
-| V_t against its design value | at most 5 | 3.7663 | % | ff_hot | 0.067778 | 3.7663 | met on the schematic |
-| the detector's pk - ref at the regulated amplitude against V_t's design value | at most 5 | 5.867 | % | ss_cold | 1.4862 | 5.867 | missed on the schematic |
-| V_t to 90% after a 10 us supply ramp | at most 1 | 0 | us | tt | 0 | 0 | met on the schematic |
-| V_t to 90% after en rises | at most 1 | 0.45105 | us | ss_cold | 0.3232 | 0.45105 | met on the schematic |
+| V_t against its design value in every mismatch sample | at most 5 | 4.4236 | % | ss_cold sample 30 | 0.0060902 | 4.4236 | met on the schematic |
+| the detector's pk - ref at the regulated amplitude against V_t's design value | at most 5 | 2.3028 | % | tt | 1.6179 | 2.3028 | met on the schematic |
+| V_t to 90% after a 10 us supply ramp, in every mismatch sample | at most 1 | 0 | us | tt sample 1 | 0 | 0 | met on the schematic |
+| V_t to 90% after en rises, in every mismatch sample | at most 1 | 0.23133 | us | ss_cold sample 4 | 0.12216 | 0.23133 | met on the schematic |
+| V_t's peak after en over its settled value, in every mismatch sample | at most 1.1 | 1.0461 |  | ss_cold sample 16 | 1.0009 | 1.0461 | met on the schematic |
+| time from en until V_t stays within 5% of its settled value, in every mismatch sample | at most 300 | 247.03 | ns | ss_cold sample 4 | 127.98 | 247.03 | met on the schematic |
 | core current falls as pk - ref rises through V_t | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| core current on the clamp over its full current | at least 0.15, at most 0.26 | 0.23205 |  | ss_cold | 0.20853 | 0.23205 | met on the schematic |
-| core current with alc_en low against alc_en high at zero pk - ref | at most 1 | 0.13567 | % | ff_hot | 0.03534 | 0.13567 | met on the schematic |
-| pk - ref at half the range of i_alc, V_t at 262 mV | at least 249, at most 275 | 256.61 | mV | ss_cold | 256.61 | 264.65 | met on the schematic |
-| LO swing with the loop closed, 20 ns after osc_ok and over the run's last 50 ns, the smaller | at least 600 | 633.28 | mV | ss_cold | 633.28 | 1274.8 | met on the schematic |
-| regulated xin swing over A_reg | at least 0.9, at most 1.1 | 0.9285 |  | ss_cold | 0.9285 | 1.0334 | met on the schematic |
-| enable until the xin envelope stays within 5% of its final value | at most 1 | 0.9704 | us | ss_cold | 0.6073 | 0.9704 | met on the schematic |
-| peak of the xin envelope above its regulated value | at most 15 | 14.79 | % | ff_hot | 0.127 | 14.79 | met on the schematic |
-| peak-to-peak of the xin envelope over the last 200 ns | at most 2 | 3.715 | % | ss_cold | 0.758 | 3.715 | missed on the schematic |
-| whole-IP power with the loop closed and every block running, typical corner | at most 2 | 1.8474 | mW | tt | 1.8474 | 1.8474 | met on the schematic |
-| whole-IP power with the loop closed and every block running | at most 2.6 | 2.4724 | mW | ff_hot | 1.397 | 2.4724 | met on the schematic |
-| frequency pushing with the loop closed, magnitude, from 1.62 V to 1.98 V | at most 500 | 71.601 | ppm/V | ss_cold | 71.601 | 71.601 | met on the schematic |
-| xin swing at the floor current over A_reg | at most 0.9 | 0.8628 |  | ff_hot | 0.3968 | 0.8628 | met on the schematic |
-| small-signal return ratio at the floor current in every mismatch sample | at least 1.5 | 2.0793 |  | tt sample 4 | 2.0793 | 2.4684 | met on the schematic |
-| static error of the regulated swing after a 100 mV supply step | at most 2 | 1.933 | % | tt | 1.933 | 1.933 | met on the schematic |
-| largest excursion of the regulated swing after a 100 mV supply step | at most 10 | 2.654 | % | tt | 2.654 | 2.654 | met on the schematic |
+| core current on the clamp over its full current | at least 0.15, at most 0.26 | 0.23848 |  | ss_cold | 0.21358 | 0.23848 | met on the schematic |
+| core current with alc_en low against alc_en high at zero pk - ref | at most 1 | 0.05693 | % | ff_hot | 0 | 0.05693 | met on the schematic |
+| pk - ref at half the range of i_alc in every mismatch sample, V_t at 262 mV, pk and ref at the chip's levels | at least 249, at most 275 | 255.03 | mV | ss_cold sample 16 | 255.03 | 267.57 | met on the schematic |
+| LO swing with the loop closed, 20 ns after osc_ok and over the run's last 50 ns, the smaller | at least 600 | 1012.4 | mV | ss_cold | 1012.4 | 1266.5 | met on the schematic |
+| regulated xin swing over A_reg | at least 0.9, at most 1.1 |  |  |  |  |  | not measured |
+| enable until the xin envelope stays within 5% of its final value | at most 1 |  | us |  |  |  | not measured |
+| peak of the xin envelope above its regulated value | at most 15 |  | % |  |  |  | not measured |
+| peak-to-peak of the xin envelope over the last 200 ns | at most 2 |  | % |  |  |  | not measured |
+| whole-IP power with the loop closed and every block running, typical corner | at most 2 | 1.9264 | mW | tt | 1.9264 | 1.9264 | met on the schematic |
+| whole-IP power with the loop closed and every block running | at most 2.6 | 2.5147 | mW | ff_hot | 1.4616 | 2.5147 | met on the schematic |
+| least core current from arm until the xin envelope reaches half of A_reg, over the core current at arm | at least 0.8 | 0.7257 |  | ff_hot | 0.7257 | 0.9112 | missed on the schematic |
+| enable to osc_ok with the loop closed | at most 550 | 481.93 | ns | ss_cold | 274.61 | 481.93 | met on the schematic |
+| xin swing at the floor current over A_reg | at most 0.9 | 0.8693 |  | ff_hot | 0.4062 | 0.8693 | met on the schematic |
+| small-signal return ratio at the floor current in every mismatch sample | at least 1.5 | 1.6398 |  | ss_cold sample 4 | 1.6398 | 5.0938 | met on the schematic |
 
 With the loop closed, the same run's alc bench regulates xin at 457 mV at tt, 436 mV at ss_cold and 486 mV at ff_hot (A_reg 0.47 V), with the core at 274, 255 and 304 uA at the end of the run, against 753, 503 and 1106 uA in the fixed mode. Mission-mode power (test_en low) is 1.36, 1.03 and 1.82 mW, and osc_ok rises 465, 662 and 422 ns after en, later than in the fixed mode because the loop's start-up slows the envelope's growth. The overshoot at ff_hot, 14.8% against at most 15%, has little margin. With en low and test_en and alc_en high the IP draws 0.0048 uA at tt, 0.0004 uA at ss_cold and 0.87 uA at ff_hot, where off PMOS devices leak.
 
@@ -208,31 +215,33 @@ You need the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icaru
 
 ## Run time
 
-Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit f20e38e on a clean clone, on 8 cores with nothing else running, taken from the times of each run folder's first and last files. Every core was busy for most of the run, so each time is longer than the same run alone. The whole-IP benches read the extracted core.
+Each bench is one single-threaded ngspice run (or one command) for each corner and sample. The times below are the wall-clock times in the `bash .ci/run` of commit 5ad2b7c on a clean clone, on 8 cores with nothing else running, taken from the times of each run folder's first and last files. Every core was busy for most of the run, so each time is longer than the same run alone. The whole-IP benches read the extracted core.
 
 | Bench | Rows | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pushing | pushing | 1026 s | 1339 s | 1390 s |
-| alc_pushing | alc_pushing | | 1380 s | |
-| testmode | test_count | 1012 s | 1108 s | 1190 s |
-| alc | alc_function, alc_swing, alc_settle, alc_overshoot, alc_ripple, alc_power_tt, alc_power | 697 s | 584 s | 849 s |
-| alc_step | alc_step_error, alc_step_excursion | 769 s | | |
-| toggle | toggle_order, toggle_function | | 642 s | |
-| startup | function_tt, function, envelope_tau, ok_once | 402 s | 421 s | 530 s |
-| steady | swing, power | 387 s | 459 s | 482 s |
-| alc_floor | alc_floor | 466 s | 441 s | 458 s |
-| model | model_startup, model_tau, phase_noise, freq_spread | 456 s | 267 s | 426 s |
-| powerdown | powerdown | 190 s | 205 s | 200 s |
-| alc_transfer | alc_transfer, alc_transfer_floor, alc_transfer_off, alc_transfer_half | about 1 s a run (104 s for the three corners with 30 samples each, at ae8cf0e, outside CI) | | |
-| flow | flow_violations, flow_setup, flow_hold | 125 s | | |
-| alc_target | alc_target, alc_target_detector | 36 s | 35 s | 37 s |
-| codesign | codesign_gm, loopgain_gm | 17 s | 18 s | 19 s |
-| logic | logic_bench, logic_unknown | 17 s | | |
-| alc_floor_gain | alc_floor_gain (30 samples) | 8 to 13 s each | | |
-| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 7 s | 8 s | 7 s |
-| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 5 s | 5 s | 5 s |
-| bandgap_start | bandgap_start_ramp, bandgap_start_enable | 2 s | 2 s | 2 s |
-| detector_headroom | detector_headroom | | 1 s | |
+| testmode | test_count | 686 s | 737 s | 795 s |
+| alc_step | alc_step_error, alc_step_excursion | 603 s | | |
+| pushing | pushing | 468 s | 586 s | 525 s |
+| alc_pushing | alc_pushing, alc_supply_swing | | 438 s | |
+| alc_reenable | alc_reenable_settle, alc_reenable_min | | 418 s | |
+| alc | alc_function, alc_swing, alc_settle, alc_overshoot, alc_ripple, alc_power_tt, alc_power, alc_start_hold, alc_detect | 343 s | 305 s | 371 s |
+| startup | function_tt, function, envelope_tau, ok_once | 272 s | 223 s | 299 s |
+| model | model_startup, model_tau, phase_noise, freq_spread | 270 s | 146 s | 245 s |
+| steady | swing, power | 197 s | 260 s | 241 s |
+| toggle | toggle_order, toggle_function | | 260 s | |
+| alc_floor | alc_floor | 126 s | 125 s | 146 s |
+| flow | flow_violations, flow_setup, flow_hold | 88 s | | |
+| codesign | codesign_gm, loopgain_gm | 15 s | 14 s | 14 s |
+| loopgain | loop_gain, loop_gain_mismatch (30 samples a corner), parasitic_mode | 5 to 12 s each | 5 to 14 s each | 5 to 11 s each |
+| logic | logic_bench, logic_unknown | 9 s | | |
+| alc_floor_gain | alc_floor_gain (30 samples a corner) | 5 to 8 s each | 5 to 7 s each | 5 to 7 s each |
+| bias_start | bias_start_enable, bias_start_ramp, bias_t90 | 4 s | 5 s | 4 s |
+| alc_target_detector | alc_target_detector | 3 s | 3 s | 3 s |
+| bandgap_start | bandgap_start_ramp, bandgap_start_enable, bandgap_peak, bandgap_valid (30 samples a corner) | 1 to 3 s each | 1 to 3 s each | 2 s each |
+| powerdown | powerdown | 2 s | 2 s | 2 s |
+| alc_transfer | alc_transfer, alc_transfer_floor, alc_transfer_off, alc_transfer_half (30 samples a corner) | 1 s each | 1 to 2 s each | 1 s each |
 | bias_loop | bias_stability | 1 s | 1 s | 1 s |
+| alc_target | alc_target (30 samples a corner) | under 1 s each | under 1 s each | under 1 s each |
+| detector_headroom | detector_headroom | | under 1 s | |
 
-The spec check of signoff/ascfbosc.toml took 3013 s and its fault check 466 s, and `make sim` ran beside them. The whole `bash .ci/run` took 58 minutes 15 seconds, far over the 30-minute aim. The amplitude control's benches come last in signoff/ascfbosc.toml, so its whole-IP transients (alc, alc_pushing, alc_step, each over 1.2 us) started after the fixed mode's and form the run's tail. Moving them first, and shortening alc_floor, whose 1.2 us block deck takes as long as a whole-IP run, are the changes left to try.
+The spec check of signoff/ascfbosc.toml took 1293 s and its fault check 310 s, and `make sim` ran beside them. The whole `bash .ci/run` took 26 minutes 53 seconds, against 32.7 minutes before the amplitude loop's second pass and the 25-minute aim. The lighter loop cells (amp_control from 40 to 20 MOSFETs, bandgap_ref from 34 MOSFETs, 25 PNPs and 38 resistor units to 30, 6 and 6) and the shorter whole-IP decks, which start nearer their settled state, won the time back. The fault check runs after the spec check, and its longest part is the model bench, which the fault core_sink_on_nr reruns at three corners; testmode, whose cosimulated counter costs about twice the steady deck per nanosecond, is the longest run of the spec check.

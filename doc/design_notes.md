@@ -148,7 +148,7 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Floor deck bound to the cells' ports.** alc_floor instantiated bandgap_ref and amp_control with their own port lists, which the loop's redesign changes (amp_control gains osc_ok, bandgap_ref loses alc_en). It now runs the IP itself, with alc_en high and test_en low, and holds pk at 0.8 V through 1 kOhm, so that amp_control rests on its clamp whatever its ports are. The detector's follower only charges pk and its sink draws a few microamperes, so pk stays near 0.8 V. At tt it reads 272.2 mV at xin (0.579 of A_reg) with the core at 162 uA (`signoff sim signoff/ascfbosc.toml alc_floor --corner tt`, 656 s of CPU on a busy machine). The envelope approaches the floor's swing with a time constant near 200 ns (266.2 mV at 0.8 us, 272.4 mV at 1.2 us), so the run keeps its 1.2 us, because a shorter one reads the floor low. alc_floor_gain still instantiates both cells, since its break at g needs the core on its own, and must take their new port lists when they land.
 
-**Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns. It now runs with a 1 ns maximum step, as the detector deck does, and the truncation error still shortens the steps where a node moves. At tt it reads 0.0048 uA, as before, in 8.9 s of user time for the whole `signoff sim` against 175 s for the deck at a 10 ps step, both on a busy machine.
+**Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns. It now runs with a 1 ns maximum step, and the truncation error still shortens the steps where a node moves. At tt it reads 0.0048 uA, as before, in 8.9 s of user time for the whole `signoff sim` against 175 s for the deck at a 10 ps step, both on a busy machine.
 
 **Startup and steady could not share one run.** The steady rows could be read late in the startup run, but the specification's rows read startup.lo_pp_mv, startup.tau_ns, steady.swing_mv and steady.power_mw, signoff takes a figure only from the bench of its name, and it runs every bench's deck on its own. One deck for both would still run twice, so each deck was shortened instead.
 
@@ -321,3 +321,5 @@ startup runs the same circuit from the same start, and its figures from the old 
 **The pairs' switch kicks V_t, and a faster integrator rings.** With both new cells in the IP, the alc runs at commit 8e09a5d still print no regulation figure. Saving pk, ref, vtp, vtn and amp_control's nodes in a copy of the alc deck (`signoff sim` on a scratch configuration under build/, tt and ff_hot) shows why. When the switch in the pairs' tails closes, about 130 ns after release, the tail nodes rise by about 0.3 V and couple through the pairs' gate capacitance into vtp and vtn, whose source impedance in bandgap_ref is high. V_t jumps from 261 mV to 301 mV at tt (322 mV at ff_hot) and takes about 150 ns to return. The loop follows it, the integrator node c rises by 60 mV to 90 mV, and the core falls to 215 uA at tt. The integrator then returns at about 0.15 V/us, a loop time constant near 300 ns, so the envelope dips to 408 mV at 750 ns and is still rising at 1.25 us. A delay of 14 ns in place of 130 ns (Rd 50 kOhm) moves the kick to release and leaves the same dip at tt and a 21% overshoot at ff_hot, though at ss_cold the envelope then settles at 471 mV from about 850 ns. Doubling Gm/C (Ci 0.8 pF) with the zero kept near the plant's pole (Rz 144 kOhm) makes the loop ring with a period near 600 ns (379 mV to 489 mV at tt), because V_t moves with the pk pair's tail on every swing of the loop. Neither change was kept. The next step is to stop the pairs from moving V_t, with matched gate loads on vtp and vtn and a capacitor between them, or tails that stay on while the loop is held, and only then a faster integrator.
 
 **alc_floor read 1.43 at ss_cold.** In the shortened alc_floor deck, en is high from the first point and pk is held at 0.8 V, so amp_control is released at once. Its integrator node c took the operating point's 0.23 V at ss_cold and slewed at about 0.26 V/us, so the clamp was still far off when the 0.7 us run ended, and the core ran at 493 uA (a copy of the deck that saves osc_ok, hold and c). The deck now starts c and o at 1.2 V by .ic, and the clamp holds from the first point: 0.604, 0.406 and 0.869 at tt, ss_cold and ff_hot (`signoff sim signoff/ascfbosc.toml alc_floor --corner CORNER -j 1`).
+
+**CI still over 25 minutes.** With the lighter loop cells and the shortened decks, a clean-clone `bash .ci/run` at 5ad2b7c took 26 minutes 53 seconds on an idle 8-core machine (spec check 1293 s, fault check 310 s), against 32.7 minutes at e63fa0d. In the 20 us bandgap_start deck at tt, the lighter bandgap_ref cut the circuit from 339 to 195 equations and the load time from 54 us to 38 us an iteration. Two runs now set the time: testmode, whose cosimulated counter costs about twice the steady deck per simulated nanosecond (686 s to 795 s a corner), and the fault core_sink_on_nr, which reruns the model bench at three corners after the spec check. The fault guards the model, so it stays aimed at model_startup.
