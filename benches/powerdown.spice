@@ -33,7 +33,7 @@ cdiv8_n div8_n 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 200n 0 10p
+tran 100p 200n 0 1n
 wrdata powerdown.txt i(vdd_t) i(vdd_n) v(osc_ok_t) v(div8_t)
 
 * average the supply current over the second half
