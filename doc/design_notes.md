@@ -134,7 +134,7 @@ Only the last M1 meets 5%, and it leaves a loop gain of 3.61 on the schematic at
 
 **Holding the integrator after enable raised the overshoot.** When the input stage starts, the rate capacitor's charge pulls the integrator down within 0.25 us, which sends the core to its floor at ss_cold and leaves the envelope approaching A_reg late, the ripple row's miss. A delayed release that held the integrator empty removed that charge, but the envelope then grew 100 ns earlier and the overshoot rose to 29% at ff_hot, because the integrator must slew from vdd to the output device's operating point once released (record doc/records/alc_3_startup_hold.md). The hold was removed. A preset of the integrator near its operating point is the change left to try.
 
-**Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns, which took about 175 s of CPU at tt. It now runs with a 1 ns maximum step, as the detector deck does, and the truncation error still shortens the steps where a node moves. `signoff sim signoff/ascfbosc.toml powerdown --corner tt,ss_cold,ff_hot` reads 0.0048 uA, 0.00043 uA and 0.866 uA, the figures of the clean-clone CI run at f20e38e, in under 10 s a corner.
+**Power-down deck held to a 10 ps step.** Nothing oscillates in the powerdown deck, yet its two copies of the IP were held to a 10 ps step for 200 ns, which took about 175 s of CPU at tt. It now runs with a 1 ns maximum step, and the truncation error still shortens the steps where a node moves. `signoff sim signoff/ascfbosc.toml powerdown --corner tt,ss_cold,ff_hot` reads 0.0048 uA, 0.00043 uA and 0.866 uA, the figures of the clean-clone CI run at f20e38e, in under 10 s a corner.
 
 ## Layout
 
