@@ -50,8 +50,7 @@ if {[catch {measure::settled_regulation $envelope $enable $stop} regulated]} {
 }
 
 # Core current across the core's supply strap, one mean for each cycle of xin
-set strap [measure::spice_params [file join [file dirname [info script]] .. spice ascfbosc.spice]]
-set drop [lmap supplyValue [measure::column $table v(xdut.vdd_core)] {expr {($vdd - $supplyValue) / [dict get $strap core_strap]}}]
+set drop [measure::core_current $table $vdd]
 
 # Start-up hold: the least core current from arm until the xin envelope
 # reaches half of A_reg, over the current at arm. The cycles are those of the

@@ -14,7 +14,7 @@ set design [measure::spice_params [file join [file dirname [info script]] .. mod
 # only rings down moves far more.
 set xin [measure::column $table v(xin)]
 set envelope [measure::envelope $times $xin 0 $end]
-if {[catch {measure::check_settled $envelope $end $span $span 0.0025} message]} {
+if {[catch {measure::check_regulated $envelope $end} message]} {
     puts "no steady oscillation at the floor: $message"
     exit 0
 }
@@ -32,8 +32,7 @@ measure::figure floor_over_reg [expr {$swing / [dict get $design alc_a_reg]}] %.
 
 # Core current across its supply strap, and the detector's held reading
 set vdd [measure::supply]
-set strap [measure::spice_params [file join [file dirname [info script]] .. spice ascfbosc.spice]]
-set drop [lmap supplyValue [measure::column $table v(xdut.vdd_core)] {expr {($vdd - $supplyValue) / [dict get $strap core_strap]}}]
+set drop [measure::core_current $table $vdd]
 set core [measure::time_mean {*}[measure::window $times $drop [expr {$end - $span}] $end]]
 measure::figure icore_ua [expr {$core * 1e6}]
 set pk [measure::time_mean {*}[measure::window $times [measure::column $table v(xdut.pk)] [expr {$end - $span}] $end]]

@@ -13,7 +13,7 @@ set span 200e-9
 foreach copy {l h} label {low high} {
     set xin [measure::column $table v(xin_$copy)]
     set envelope [measure::envelope $times $xin 0 $end]
-    if {[catch {measure::check_settled $envelope $end 100e-9 100e-9 0.0025} message]} {
+    if {[catch {measure::check_regulated $envelope $end} message]} {
         puts "no regulated oscillation at the $label supply: $message"
         exit 0
     }

@@ -23,7 +23,7 @@ measure::figure swing_before_mv [expr {$settled * 1e3}]
 
 # Neither copy may still drift at the end of the run
 foreach envelope [list $stepped $twin] label {stepped unstepped} {
-    if {[catch {measure::check_settled $envelope $end 100e-9 100e-9 0.0025} message]} {
+    if {[catch {measure::check_regulated $envelope $end} message]} {
         puts "the $label copy has not settled at the end: $message"
         exit 0
     }

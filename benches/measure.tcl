@@ -2,6 +2,7 @@
 
 namespace eval measure {
     variable params [file normalize [file join [file dirname [info script]] .. model fbar_params.spice]]
+    variable top [file normalize [file join [file dirname [info script]] .. spice ascfbosc.spice]]
 }
 
 # Read an ngspice wrdata table written with wr_singlescale and wr_vecnames
@@ -316,12 +317,18 @@ proc measure::check_settled {envelope to window span limit} {
     return $change
 }
 
+# Refuse a regulated envelope whose mean over the 100 ns before to still
+# differs from that of the 100 ns before them by 0.25% or more. Such a drift
+# adds at most 0.5%, a quarter of the 2% ripple limit, to the 200 ns that the
+# ripple figure reads.
+proc measure::check_regulated {envelope to} {
+    return [check_settled $envelope $to 100e-9 100e-9 0.0025]
+}
+
 # Regulated envelope that has stopped drifting by to: the figures of
-# regulation, refused while the mean of the last 100 ns still differs from
-# that of the 100 ns before by 0.25% or more. Such a drift adds at most 0.5%,
-# a quarter of the 2% ripple limit, to the 200 ns that the ripple figure reads.
+# regulation, refused by the drift rule above
 proc measure::settled_regulation {envelope from to} {
-    check_settled $envelope $to 100e-9 100e-9 0.0025
+    check_regulated $envelope $to
     return [regulation $envelope $from $to]
 }
 
@@ -330,7 +337,7 @@ proc measure::settled_regulation {envelope from to} {
 # lowest amplitude after rise over the target. The loop must have been
 # regulating before fall: settled by the drift rule, within 10% of the target.
 proc measure::recovery {envelope fall rise to target} {
-    if {[catch {check_settled $envelope $fall 100e-9 100e-9 0.0025} message]} {
+    if {[catch {check_regulated $envelope $fall} message]} {
         error "the loop was not regulating before the change: $message"
     }
     set before [envelope_mean $envelope [expr {$fall - 50e-9}] $fall]
@@ -414,6 +421,14 @@ proc measure::cycle_means {times reference values from to} {
         }
     }
     return $result
+}
+
+# Core current at each point of a whole-IP run, from the drop across the
+# core's supply strap of spice/ascfbosc.spice
+proc measure::core_current {table vdd} {
+    variable top
+    set strap [dict get [spice_params $top] core_strap]
+    return [lmap supplyValue [column $table v(xdut.vdd_core)] {expr {($vdd - $supplyValue) / $strap}}]
 }
 
 # Peak-to-peak of the carrier over 1 ns, 20 ns after the detector asserts
