@@ -337,14 +337,18 @@ reference.
        to 6% of A_reg, and osc_ok came up to 168 ns later than in the fixed
        mode.
      - high
-     - amp_control is held while en, alc_en or osc_ok is low: i_alc is
-       switched off and the integrator is tied to a replica preset, from
-       which it starts at release. No rate term or fast path remains.
-     - The alc bench's start-up and enable-to-osc_ok figures at every
-       corner, and the alc_en re-enable at ss_cold. With vtn held at ref
-       by bench sources, osc_ok comes 301, 482 and 282 ns after en at tt,
-       ss_cold and ff_hot, the core at arm is held until release, and the
-       overshoot is 15.2%, 2.0% and 33.3% (README, Amplitude control).
+     - amp_control is held while alc_en or osc_ok is low (osc_ok is low
+       whenever en is): i_alc is switched off and the integrator is tied
+       to a preset that follows the sink less a corner-stable current,
+       from which it starts at release. No rate term or fast path remains.
+     - Rows alc_detect and alc_start_hold of the alc bench at every corner,
+       and alc_reenable_settle and alc_reenable_min at ss_cold. In the
+       clean-clone CI run at 5ad2b7c (schematic cells, extracted core),
+       osc_ok comes 311, 482 and 275 ns after en at tt, ss_cold and
+       ff_hot (met), and i_alc stays at zero until osc_ok. The start-up
+       hold reads 0.763 and 0.726 at tt and ff_hot, because the core
+       current at arm still falls from the bias's fast-start pulse, and
+       the re-enable rows print no figure; both stand in signoff/pending.
    * - 22
      - V_t is near zero for 0.2 us to 0.45 us after en and then peaks at
        three to four times its settled value, and bandgap_ref restarts at

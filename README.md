@@ -76,7 +76,7 @@ model/codesign.tcl chooses the floor and A_reg. The floor is the lowest fraction
 
 The amp_control currents and the half point come from `signoff sim signoff/ascfbosc.toml alc_transfer --corner tt,ss_cold,ff_hot --samples 30 -j 1` at commit ae8cf0e, outside CI. The preset's core current comes from a transient of bias_cgm, the core without its resonator and amp_control, released with pk - ref at V_t, under the same corner headers. The bandgap_ref figures come from the schematic, outside CI, at commit 7ab79f9 (record doc/records/bandgap_start_6_output_filter.md): the worst samples from `signoff sim signoff/ascfbosc.toml bandgap_start alc_target --corner tt,ss_cold,ff_hot --samples 30 -j 2`, the current and vtn from the same command with `--samples 0`, and the detector's ref from `signoff sim signoff/ascfbosc.toml alc_target_detector --corner tt,ss_cold,ff_hot`.
 
-The whole-IP figures below come from the alc deck itself, with bandgap_ref's own V_t, as `signoff sim signoff/ascfbosc.toml alc --corner CORNER -j 1` on the cells of commit 5ad2b7c. The bench prints no regulation figure at any corner, because the envelope's mean still moves in its last 100 ns, so the envelope rows are read from a copy of the deck that also saves the loop's nodes, in 50 ns windows.
+The whole-IP figures below come from the alc deck itself, with bandgap_ref's own V_t, on the schematic cells with the extracted core, as `signoff sim signoff/ascfbosc.toml alc --corner CORNER -j 1` on the cells of commit 5ad2b7c. The bench prints no regulation figure at any corner, because the envelope's mean still moves in its last 100 ns, so the envelope rows are read from a copy of the deck that also saves the loop's nodes, in 50 ns windows.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
