@@ -155,9 +155,9 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 | xin swing at the floor current over A_reg | at most 0.9 | 0.8693 |  | ff_hot | 0.4062 | 0.8693 | met on the schematic |
 | small-signal return ratio at the floor current in every mismatch sample | at least 1.5 | 1.6398 |  | ss_cold sample 4 | 1.6398 | 5.0938 | met on the schematic |
 
-With the loop closed, the same run's alc bench regulates xin at 457 mV at tt, 436 mV at ss_cold and 486 mV at ff_hot (A_reg 0.47 V), with the core at 274, 255 and 304 uA at the end of the run, against 753, 503 and 1106 uA in the fixed mode. Mission-mode power (test_en low) is 1.36, 1.03 and 1.82 mW, and osc_ok rises 465, 662 and 422 ns after en, later than in the fixed mode because the loop's start-up slows the envelope's growth. The overshoot at ff_hot, 14.8% against at most 15%, has little margin. With en low and test_en and alc_en high the IP draws 0.0048 uA at tt, 0.0004 uA at ss_cold and 0.87 uA at ff_hot, where off PMOS devices leak.
+The rows from "supply current with en low" on give this run's figures for power-down and the loop, and the section Amplitude control gives the alc deck's figures at each corner, read on the same cells. The supply current with en low is highest at ff_hot, where off PMOS devices leak.
 
-The rows alc_start_hold, alc_detect, alc_supply_swing, alc_reenable_settle and alc_reenable_min, the alc_reenable bench, and the rule that a regulation figure needs a settled envelope came after this run and are not in the table. alc_start_hold is the least core current from arm until the xin envelope reaches half of A_reg, over the current at arm. alc_reenable holds alc_en low for 200 ns during regulation at ss_cold and reads the return to A_reg. alc_step now steps one of two copies of the IP and reads it against the other, and only from a settled envelope. On the cells of this run, the alc bench at tt reads a start-up hold of 0.169 and osc_ok 465 ns after en, and prints no regulation figure, because the envelope's mean still moves 0.34% in 100 ns at 1.2 us. These rows stand in signoff/pending, and doc/design_notes.md (Benches and run time) gives the runs.
+alc_start_hold is the least core current from arm until the xin envelope reaches half of A_reg, over the core current at arm. alc_reenable holds alc_en low for 200 ns during regulation at ss_cold and reads the return to A_reg. alc_step steps the supply of one of two copies of the IP by 100 mV and reads it against the other, and only from a settled envelope. A regulation figure is printed only once the envelope's mean over the run's last 100 ns differs from that of the 100 ns before them by less than 0.25% (benches/measure.tcl). In this run no regulation row of the loop prints a figure, nor do the rows of alc_pushing, alc_step and alc_reenable. These rows stand in signoff/pending, and doc/design_notes.md (Benches and run time) gives the runs.
 
 The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
 

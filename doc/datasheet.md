@@ -32,7 +32,7 @@ ascfbosc is a 1.9 GHz reference oscillator IP for SKY130. It sustains oscillatio
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | one domain, 1.62 V to 1.98 V |
-| en | input | enable, 1.8 V CMOS; low powers every analog block down except the squarer, which follows test_en |
+| en | input | enable, 1.8 V CMOS; low powers every block down, whatever test_en and alc_en are |
 | test_en | input | runs the squarer and the prescaler; low stops them and their current |
 | xin | analog | FBAR terminal on the C2 side; M1's gate |
 | xout | analog | FBAR terminal on the C1 side; M1's drain |
