@@ -155,9 +155,9 @@ The table below is copied from build/signoff/ascfbosc/spec/table.md, written by 
 | xin swing at the floor current over A_reg | at most 0.9 | 0.8693 |  | ff_hot | 0.4062 | 0.8693 | met on the schematic |
 | small-signal return ratio at the floor current in every mismatch sample | at least 1.5 | 1.6398 |  | ss_cold sample 4 | 1.6398 | 5.0938 | met on the schematic |
 
-The rows from "supply current with en low" on give this run's figures for power-down and the loop, and the section Amplitude control gives the alc deck's figures at each corner, read on the same cells. The supply current with en low is highest at ff_hot, where off PMOS devices leak.
+The section Amplitude control gives the alc deck's figures at each corner, read on the cells of this run. The supply current with en low is highest at ff_hot, where off PMOS devices leak.
 
-alc_start_hold is the least core current from arm until the xin envelope reaches half of A_reg, over the core current at arm. alc_reenable holds alc_en low for 200 ns during regulation at ss_cold and reads the return to A_reg. alc_step steps the supply of one of two copies of the IP by 100 mV and reads it against the other, and only from a settled envelope. A regulation figure is printed only once the envelope's mean over the run's last 100 ns differs from that of the 100 ns before them by less than 0.25% (benches/measure.tcl). In this run no regulation row of the loop prints a figure, nor do the rows of alc_pushing, alc_step and alc_reenable. These rows stand in signoff/pending, and doc/design_notes.md (Benches and run time) gives the runs.
+alc_start_hold is the least core current from arm until the xin envelope reaches half of A_reg, over the core current at arm. alc_reenable holds alc_en low for 200 ns during regulation at ss_cold and reads the return to A_reg. alc_step steps the supply of one of two copies of the IP by 100 mV and reads it against the other, and only from a settled envelope. A regulation figure is printed only once the envelope's mean over the run's last 100 ns differs from that of the 100 ns before them by less than 0.25% (benches/measure.tcl). doc/design_notes.md (Benches and run time) gives the runs behind these benches and this rule.
 
 The same run signs off the drawn core alone (signoff/pierce_core.toml, SIGNOFF PASS): zero DRC errors in the KLayout and Magic decks, an LVS match, 355 fF of extracted wiring capacitance, 4763 um2 of area, and a loop gain of 4.80 to 5.27 over the three corners in its own bench, with the mirror fed from a bench reference of 25 uA.
 
